@@ -1,0 +1,25 @@
+kudsa13 supply current, continuous reads at 100 MHz, fast mode
+
+.include benches/macro_dut.inc
+.include benches/stim/idd_read.stim
+
+.option klu
+.tran 50p 125n
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+.include benches/stim/cells.saves
+save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd)
+run
+
+* average over the last eight cycles
+meas tran iavg avg i(vdd) from=40n to=120n
+let idd_ma = -iavg * 1e3
+print idd_ma
+wrdata reads.waves v(clk) v(q0) v(q1) v(q2) v(q3)
+.include benches/stim/cells.ends
+.endc
+
+.end

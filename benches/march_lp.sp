@@ -1,0 +1,26 @@
+kudsa13 64-cycle march, low-power mode, 25 MHz
+
+.include benches/macro_dut.inc
+.include benches/stim/march_lp.stim
+
+.option klu
+.tran 50p 2660n
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+.include benches/stim/cells.saves
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.wlen) v(xdut.sae)
+save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
+save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+run
+
+* write waves and end values for the post step
+let wlen = v(xdut.wlen)
+let sae = v(xdut.sae)
+wrdata march.waves v(clk) v(q0) v(q1) v(q2) v(q3) wlen sae v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.include benches/stim/cells.ends
+.endc
+
+.end

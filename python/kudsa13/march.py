@@ -1,0 +1,284 @@
+"""kudsa13 bench patterns"""
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+ROWS, COLUMNS, BITS = 16, 16, 4
+SEED = 13
+HOLD_NS = 0.3
+EDGE_NS = 0.05
+INPUTS = ["rst_n", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["speed", "stby"]
+
+
+def address_of(row, select):
+    return row * 4 + select
+
+
+def preset_cells(seed=SEED):
+    """Seeded contents of every cell before the run."""
+    generator = random.Random(seed)
+    return {(row, column): generator.randint(0, 1) for row in range(ROWS) for column in range(COLUMNS)}
+
+
+def word(value):
+    return format(value, f"0{BITS}b")
+
+
+def ones(value):
+    return bin(value).count("1")
+
+
+def march_words(seed=SEED):
+    """Data words whose consecutive reads switch two bits of Q and hold two.
+
+    The reads run D0..D15 and then the inverse ~D0..~D15, so D15 to ~D0 must also
+    switch exactly two bits. Every bit must rise, fall, hold high and hold low.
+    """
+    generator = random.Random(seed)
+    mask = (1 << BITS) - 1
+    for attempt in range(10000):
+        start = generator.randrange(1 << BITS)
+        words = [generator.randrange(1 << BITS)]
+        if ones(start ^ words[0]) != 2:
+            continue
+        while len(words) < ROWS:
+            choices = [value for value in range(1 << BITS) if ones(value ^ words[-1]) == 2]
+            words.append(generator.choice(choices))
+        if ones(words[-1] ^ (~words[0] & mask)) != 2:
+            continue
+        reads = [start] + words + [~value & mask for value in words]
+        seen = {(bit, kind) for bit in range(BITS) for kind in ("rise", "fall", "high", "low")}
+        for before, after in zip(reads, reads[1:]):
+            for bit in range(BITS):
+                old, new = before >> bit & 1, after >> bit & 1
+                kind = {(0, 1): "rise", (1, 0): "fall", (1, 1): "high", (0, 0): "low"}[(old, new)]
+                seen.discard((bit, kind))
+        if not seen:
+            return start, words
+    raise RuntimeError("no data words found")
+
+
+def march_cycles():
+    """64 cycles: write 16 addresses, read them, write the inverse, read again."""
+    start, words = march_words()
+    mask = (1 << BITS) - 1
+    cycles = []
+    for phase in range(4):
+        for row in range(ROWS):
+            data = words[row] if phase < 2 else ~words[row] & mask
+            address = address_of(row, row % 4)
+            operation = "W" if phase % 2 == 0 else "R"
+            cycles.append((operation, address, data))
+    return start, cycles
+
+
+def read_cycles(count, seed=SEED):
+    """Reads of preset data in march order, each after a read of another row."""
+    cells = preset_cells(seed)
+    cycles = []
+    for index in range(count):
+        row = index % ROWS
+        select = row % 4
+        data = sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+        cycles.append(("R", address_of(row, select), data))
+    return cycles
+
+
+def expected(cycles, start, seed=SEED):
+    """Expected Q after each read, and every cell's contents at the end."""
+    cells = preset_cells(seed)
+    rows = []
+    for index, (operation, address, data) in enumerate(cycles):
+        row, select = address >> 2, address & 3
+        if operation == "W":
+            for bit in range(BITS):
+                cells[(row, bit * 4 + select)] = data >> bit & 1
+            rows.append((index, "W", address, word(data), "-"))
+        elif operation == "R":
+            stored = sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+            if stored != data:
+                raise RuntimeError(f"read {index} expects {data}, cells hold {stored}")
+            rows.append((index, "R", address, "-", word(stored)))
+        else:
+            rows.append((index, "N", 0, "-", "-"))
+    return rows, cells
+
+
+class Bench:
+    def __init__(self, name, period_ns, speed, cycles, start_q=0, stby=0, stop_clock=False, tail_ns=0.0):
+        self.name = name
+        self.period = period_ns
+        self.speed = speed
+        self.cycles = cycles
+        self.start_q = start_q
+        self.stby = stby
+        self.stop_clock = stop_clock
+        self.tail = tail_ns
+        self.first_edge = 2 * period_ns if not stop_clock else 0.0
+
+    def tstop(self):
+        if self.stop_clock:
+            return self.tail
+        return self.first_edge + (len(self.cycles) + 0.5) * self.period + self.tail
+
+    def levels(self):
+        """Each input's level in each cycle; cycle -1 is reset."""
+        table = []
+        for operation, address, data in self.cycles:
+            level = {"rst_n": 1, "ce": int(operation != "N"), "we": int(operation == "W"),
+                     "speed": self.speed, "stby": self.stby}
+            for bit in range(6):
+                level[f"a{bit}"] = address >> bit & 1
+            for bit in range(4):
+                level[f"d{bit}"] = data >> bit & 1 if operation == "W" else 0
+            table.append(level)
+        return table
+
+    def pwl(self, pin):
+        """PWL points in ns and units of VDD; inputs move HOLD_NS after each rising edge."""
+        idle = {name: 0 for name in INPUTS}
+        idle.update(speed=self.speed, stby=self.stby, rst_n=0)
+        points = [(0.0, idle[pin])]
+        release = self.first_edge - 0.75 * self.period if not self.stop_clock else 1.0
+        if pin == "rst_n":
+            points += [(release, 0), (release + EDGE_NS, 1)]
+        levels = self.levels()
+        if levels:
+            first = levels[0][pin]
+            if first != points[-1][1]:
+                moment = release + self.period / 4
+                points += [(moment, points[-1][1]), (moment + EDGE_NS, first)]
+        for index in range(1, len(levels)):
+            before, after = levels[index - 1][pin], levels[index][pin]
+            if before == after:
+                continue
+            moment = self.first_edge + (index - 1) * self.period + HOLD_NS
+            points += [(moment, before), (moment + EDGE_NS, after)]
+        if levels and pin in ("ce", "we"):
+            moment = self.first_edge + (len(levels) - 1) * self.period + HOLD_NS
+            if levels[-1][pin]:
+                points += [(moment, 1), (moment + EDGE_NS, 0)]
+        return points
+
+    def clock(self):
+        if self.stop_clock:
+            return [(0.0, 0), (self.tstop(), 0)]
+        points = [(0.0, 0)]
+        edges = len(self.cycles) + 1
+        for index in range(edges):
+            rise = self.first_edge + index * self.period
+            fall = rise + self.period / 2
+            points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1),
+                       (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
+        return points
+
+    def stimulus(self, cells):
+        lines = [f"* {self.name} stimulus, generated by python/kudsa13/march.py; do not edit"]
+        lines.append(f".param period_ns={self.period:g} tstop_ns={self.tstop():g}")
+
+        lines.append("* pins through kit buffers, 50 ps edges at the buffer inputs")
+        for pin in ["clk"] + INPUTS:
+            points = self.clock() if pin == "clk" else self.pwl(pin)
+            pairs = [f"{time:.4f}n {'{vdd}' if level else '0'}" for time, level in points]
+            lines.append(f"v{pin}_src {pin}_src 0 pwl(")
+            for index in range(0, len(pairs), 6):
+                lines.append("+ " + " ".join(pairs[index:index + 6]))
+            lines.append("+ )")
+            cell = "sg13g2_buf_4" if pin == "clk" else "sg13g2_buf_1"
+            lines.append(f"xbuf_{pin} {pin} {pin}_src vdrive 0 {cell}")
+
+        lines.append("* seeded cell contents")
+        for (row, column), bit in sorted(cells.items()):
+            high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={high} v(xdut.xarray.xr{row}c{column}.qb)={low}")
+
+        lines.append("* output latches")
+        for bit in range(BITS):
+            level = self.start_q >> bit & 1
+            high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
+            lines.append(f".ic v(xdut.xcol{bit}.xout.qi)={high} v(xdut.xcol{bit}.xout.qbi)={low}")
+        return "\n".join(lines) + "\n"
+
+    def pattern(self, rows, cells):
+        lines = [f"# {self.name} pattern, generated by python/kudsa13/march.py; do not edit",
+                 f"set period {self.period * 1e-9:.6g}",
+                 f"set first_edge {self.first_edge * 1e-9:.6g}",
+                 f"set bits {BITS}",
+                 f"set start_q {self.start_q}"]
+        for index, operation, address, data, expect in rows:
+            lines.append(f"cycle {index} {operation} {address} {data} {expect}")
+        for (row, column), bit in sorted(cells.items()):
+            lines.append(f"cell {row} {column} {bit}")
+        return "\n".join(lines) + "\n"
+
+
+def cell_ends():
+    """Control lines that print every cell node's last value."""
+    lines = ["* cell end values, generated by python/kudsa13/march.py; do not edit",
+             "let last = length(time) - 1"]
+    names = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            for node in ("q", "qb"):
+                name = f"cell_r{row}c{column}_{node}"
+                lines.append(f"let {name} = v(xdut.xarray.xr{row}c{column}.{node})[last]")
+                names.append(name)
+    for index in range(0, len(names), 16):
+        redirect = ">" if index == 0 else ">>"
+        lines.append(f"print {' '.join(names[index:index + 16])} {redirect} cells.txt")
+    return "\n".join(lines) + "\n"
+
+def cell_saves():
+    """Control lines that save every cell node."""
+    nodes = [f"v(xdut.xarray.xr{row}c{column}.{node})"
+             for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")]
+    lines = ["* cell nodes saved, generated by python/kudsa13/march.py; do not edit"]
+    for index in range(0, len(nodes), 8):
+        lines.append("save " + " ".join(nodes[index:index + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def benches():
+    start, cycles = march_cycles()
+    return [
+        Bench("march_fast", 10.0, 1, cycles, start_q=start),
+        Bench("march_lp", 40.0, 0, cycles, start_q=start),
+        Bench("split", 10.0, 1, read_cycles(16), start_q=0),
+        Bench("idd_read", 10.0, 1, read_cycles(10), start_q=0),
+        Bench("idd_lp", 40.0, 0, read_cycles(6), start_q=0),
+        Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0),
+    ]
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in (("cells.ends", cell_ends()), ("cells.saves", cell_saves())):
+        (folder / name).write_text(text)
+        written.append(folder / name)
+    for bench in benches():
+        preset = preset_cells()
+        rows, cells = expected(bench.cycles, bench.start_q)
+        files = {f"{bench.name}.stim": bench.stimulus(preset)}
+        if bench.cycles:
+            files[f"{bench.name}.pattern"] = bench.pattern(rows, cells)
+        for name, text in files.items():
+            (folder / name).write_text(text)
+            written.append(folder / name)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kudsa13.march")
+    parser.add_argument("folder", nargs="?", default="benches/stim")
+    arguments = parser.parse_args(argv)
+    for path in write_all(arguments.folder):
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
