@@ -18,7 +18,7 @@ build/ctrl/kudsa13_ctrl.sp: rtl/kudsa13_ctrl.sv rtl/sae_chain.sv scripts/synth_c
 
 # array netlist, typed out by its script
 array:
-	$(PYTHON) spice/make_array.py spice/array.sp
+	$(PYTHON) spice/make_array.py
 
 # bench stimuli and patterns
 stim:
