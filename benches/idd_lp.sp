@@ -3,8 +3,10 @@ kudsa13 supply current, continuous reads at 25 MHz, low-power mode
 .include benches/macro_dut.inc
 .include benches/stim/idd_lp.stim
 
+* The print step also caps the internal step, so it is no finer than the
+* edges need.
 .option klu
-.tran 50p 340n
+.tran 1n 340n
 
 .control
 set num_threads=1

@@ -3,8 +3,10 @@ kudsa13 supply current, continuous reads at 100 MHz, fast mode
 .include benches/macro_dut.inc
 .include benches/stim/idd_read.stim
 
+* The print step also caps the internal step, so it is no finer than the
+* edges need.
 .option klu
-.tran 50p 125n
+.tran 0.5n 125n
 
 .control
 set num_threads=1

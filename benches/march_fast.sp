@@ -3,8 +3,10 @@ kudsa13 64-cycle march, fast mode, 100 MHz
 .include benches/macro_dut.inc
 .include benches/stim/march_fast.stim
 
+* The print step also caps the internal step, so it is no finer than the
+* edges need.
 .option klu
-.tran 50p 665n
+.tran 0.5n 665n
 
 .control
 set num_threads=1

@@ -3,8 +3,10 @@ kudsa13 64-cycle march, low-power mode, 25 MHz
 .include benches/macro_dut.inc
 .include benches/stim/march_lp.stim
 
+* The print step also caps the internal step, so it is no finer than the
+* edges need.
 .option klu
-.tran 50p 2660n
+.tran 1n 2660n
 
 .control
 set num_threads=1

@@ -3,8 +3,10 @@ kudsa13 data-line split at SAE, 16 reads of preset data
 .include benches/macro_dut.inc
 .include benches/stim/split.stim
 
+* The print step also caps the internal step, so it is no finer than the
+* edges need.
 .option klu
-.tran 50p 185n
+.tran 0.2n 185n
 
 .control
 set num_threads=1

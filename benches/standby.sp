@@ -3,8 +3,10 @@ kudsa13 standby current, clock stopped, STBY high
 .include benches/macro_dut.inc
 .include benches/stim/standby.stim
 
+* The print step also caps the internal step, so it is no finer than the
+* edges need.
 .option klu
-.tran 100p 300n
+.tran 1n 300n
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 """Measurement tests"""
 
+import math
 import shutil
 from pathlib import Path
 
@@ -245,3 +246,45 @@ def test_cells_in_the_middle_fail():
 def test_no_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert measure.main(["cells", str(CASES / "cells_good.cells")]) == 1
+
+
+# tail settling
+
+def settling_waves(tau, final=60e-6, start=100e-9, stop=900e-9):
+    time = [k * 1e-9 for k in range(1001)]
+    wave = [0.0 if moment < start else final * (1 - math.exp(-(moment - start) / tau))
+            for moment in time]
+    return {"time": time, "itail": wave}, start, stop
+
+
+def test_settle_of_a_known_exponential():
+    columns, start, stop = settling_waves(20e-9)
+    moment, final = measure.settle_time(columns, "itail", start, stop)
+    # 5 % is reached after ln(20) tau, 59.9 ns
+    assert moment == pytest.approx(20e-9 * math.log(20), abs=1.5e-9)
+    assert final == pytest.approx(60e-6, rel=1e-3)
+
+
+def test_settle_scales_with_the_time_constant():
+    slow, start, stop = settling_waves(40e-9)
+    fast, start, stop = settling_waves(20e-9)
+    ratio = measure.settle_time(slow, "itail", start, stop)[0] / measure.settle_time(fast, "itail", start, stop)[0]
+    assert ratio == pytest.approx(2, rel=0.05)
+
+
+def test_settle_of_a_dead_tail_fails():
+    columns, start, stop = settling_waves(20e-9, final=0.0)
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.settle_time(columns, "itail", start, stop)
+
+
+def test_settle_still_moving_fails():
+    columns, start, stop = settling_waves(400e-9)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.settle_time(columns, "itail", start, stop)
+
+
+def test_settle_window_past_the_run_fails():
+    columns, start, stop = settling_waves(20e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.settle_time(columns, "itail", start, 2e-6)

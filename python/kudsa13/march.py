@@ -198,7 +198,7 @@ class Bench:
         for bit in range(BITS):
             level = self.start_q >> bit & 1
             high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-            lines.append(f".ic v(xdut.xcol{bit}.xout.qi)={high} v(xdut.xcol{bit}.xout.qbi)={low}")
+            lines.append(f".ic v(q{bit})={high} v(xdut.xcol{bit}.xout.qb)={low}")
         return "\n".join(lines) + "\n"
 
     def pattern(self, rows, cells):

@@ -314,6 +314,29 @@ def ramp_offset(columns, vdd):
     return (below + above) / 2
 
 
+def settle_time(columns, name, start, stop, band=0.05):
+    """Time from start until the wave stays within band of its value at stop."""
+    time = columns["time"]
+    if name not in columns:
+        raise MeasureError(f"no vector {name}")
+    if stop > time[-1] * (1 + 1e-9) or start < time[0]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    stop = min(stop, time[-1])
+    tail = [value_at(time, columns[name], stop - (stop - start) * k / 100) for k in range(10)]
+    final = sum(tail) / len(tail)
+    if abs(final) < 1e-9:
+        raise MeasureError(f"{name} is zero at {stop:.4g} s, nothing to settle to")
+    if max(abs(value - final) for value in tail) > band / 5 * abs(final):
+        raise MeasureError(f"{name} still moves at the end of the window ending {stop:.4g} s")
+    outside = start
+    for index, moment in enumerate(time):
+        if moment < start or moment > stop:
+            continue
+        if abs(columns[name][index] - final) > band * abs(final):
+            outside = moment
+    return outside - start, final
+
+
 # commands
 
 def supply(arguments):
@@ -407,6 +430,25 @@ def command_reads(arguments):
     return 0
 
 
+def command_settle(arguments):
+    columns = read_waves(arguments.waves, [arguments.name])
+    results = []
+    for window in arguments.windows:
+        label, equals, span = window.partition("=")
+        start, colon, stop = span.partition(":")
+        try:
+            start, stop = float(start) * 1e-9, float(stop) * 1e-9
+        except ValueError:
+            raise MeasureError(f"'{window}' is not LABEL=START_NS:STOP_NS")
+        if not equals or not colon or stop <= start:
+            raise MeasureError(f"'{window}' is not LABEL=START_NS:STOP_NS")
+        results.append((label, *settle_time(columns, arguments.name, start, stop)))
+    for label, moment, final in results:
+        print(f"{label}: settles to {final:.4g} in {moment * 1e9:.2f} ns", file=sys.stderr)
+        print(f"settle_ns = {moment * 1e9:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kudsa13.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -437,6 +479,12 @@ def main(argv=None):
     reads.add_argument("--waves", required=True)
     reads.add_argument("--cells", required=True)
     reads.set_defaults(run=command_reads)
+
+    settle = commands.add_parser("settle")
+    settle.add_argument("--waves", required=True)
+    settle.add_argument("--name", required=True)
+    settle.add_argument("windows", nargs="+", help="LABEL=START_NS:STOP_NS")
+    settle.set_defaults(run=command_settle, vdd=None)
 
     for command in (march, split, offset, cells, reads):
         command.add_argument("--vdd", type=float)

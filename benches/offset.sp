@@ -1,0 +1,140 @@
+Sense offset by input ramp
+.include spice/sense_amp.sp
+.include spice/tail_bias.sp
+.include spice/output_latch.sp
+
+.param fast=1 period=10n high=4.2n first=2n
+.param vstart=-16m vstop=16m cycles=17
+.param tlast={first+(cycles-1)*period}
+
+* supply and static pins
+vdd vdd 0 {vdd}
+vspeed speed_in 0 {fast*vdd}
+rspeed speed_in speed 1k
+vstby stby_in 0 0
+rstby stby_in stby 1k
+
+* data lines at the precharge level, differential ramp sampled once a cycle
+vdlx dl_x vdd dc 0
+vdlmx dlb_x vdd dc 0
+vdlp dl_in dl_x pwl(0 {vstart/2} {first} {vstart/2} {tlast} {vstop/2})
+vdlm dlb_in dlb_x pwl(0 {-vstart/2} {first} {-vstart/2} {tlast} {-vstop/2})
+rdl dl_in dl 2k
+rdlb dlb_in dlb 2k
+
+* data-line load, estimate: four base units, 16 access drains, bit line, mux, precharge, write driver
+cdl dl 0 45f
+cdlb dlb 0 45f
+
+* sense enable through a kit buffer
+vsae sae_in 0 pulse(0 {vdd} {first} 50p 50p {high} {period})
+xsaebuf sae sae_in vdd 0 sg13g2_buf_1
+
+* sense slice
+xbias speed stby bias vdd 0 tail_bias
+xsense dl dlb sae speed bias out outb vdd 0 sense_amp
+xlatch out outb q vdd 0 output_latch
+
+* Q load: flip-flop D pin and wire, estimate
+xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1
+cq q 0 10f
+
+.ic v(q)=0 v(xlatch.qb)={vdd}
+.save v(dl) v(dlb) v(sae) v(q) v(out) v(outb) v(xsense.ca) v(xsense.cb)
+* Gear and reltol 1e-4 are needed: trapezoidal steps or a looser reltol
+* move the latch decision by several mV. The 1 GOhm node shunts let the
+* operating point of the bias loop converge on every mismatch draw, at 1 nA or
+* less on any node.
+.option klu method=gear reltol=1e-4 noopiter rshunt=1e9
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* For each mode, seven single decisions bisect +-16 mV down to 0.25 mV,
+* then a ramp of 0.2 mV a cycle over 0.8 mV around that point is written
+* for the offset measurement.
+let mode = 0
+while mode < 2
+  if mode = 0
+    echo offset: fast mode
+    alterparam fast=1
+    alterparam period=10n
+    alterparam high=4.2n
+    set outfile = offset_fast.txt
+    set per = 10e-9
+    set sample = 3.9e-9
+  else
+    echo offset: low-power mode
+    alterparam fast=0
+    alterparam period=12n
+    alterparam high=6n
+    set outfile = offset_lp.txt
+    set per = 12e-9
+    set sample = 5.4e-9
+  end
+  alterparam vstart=0
+  alterparam vstop=0
+  alterparam cycles=2
+  reset
+  set lo = -16e-3
+  set hi = 16e-3
+
+  * Bisect on the first decision after the idle operating point.
+  let step = 0
+  while step < 7
+    let mid = ($lo+$hi)/2
+    let half = mid/2
+    let nhalf = -mid/2
+    set mid = "$&mid"
+    alter vdlx dc=$&half
+    alter vdlmx dc=$&nhalf
+    tran 10p $sample 0 0.2n
+    let split = v(out)-v(outb)
+    meas tran decision find split at=$sample
+    if decision > 0
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    echo offset: step $&step at $mid V, latch $&decision
+    let step = step + 1
+  end
+
+  * Ramp through the bisected interval, one decision a cycle.
+  let start = ($lo+$hi)/2-0.4e-3
+  let stop = start+0.8e-3
+  set start = "$&start"
+  set stop = "$&stop"
+  alterparam vstart=$start
+  alterparam vstop=$stop
+  alterparam cycles=5
+  reset
+  let tramp = 2e-9+5*$per
+  tran 10p $&tramp 0 0.5n
+  let vin = v(dl)-v(dlb)
+  let sae = v(sae)
+  let q = v(q)
+  wrdata $outfile vin sae q
+
+  * Gain from the settled collectors late in the first and last cycles.
+  let tfirst = 2e-9+0.4*$per
+  let tlast = tfirst+4*$per
+  let collector = v(xsense.ca)-v(xsense.cb)
+  let input = v(dl)-v(dlb)
+  meas tran cfirst find collector at=$&tfirst
+  meas tran dfirst find input at=$&tfirst
+  meas tran clast find collector at=$&tlast
+  meas tran dlast find input at=$&tlast
+  if mode = 0
+    let gain_fast = (cfirst-clast)/(dlast-dfirst)
+    print gain_fast
+  else
+    let gain_lp = (cfirst-clast)/(dlast-dfirst)
+    print gain_lp
+  end
+  let mode = mode + 1
+end
+.endc
+.end
