@@ -42,10 +42,11 @@ cq q 0 10f
 .ic v(q)=0 v(xlatch.qb)={vdd}
 .save v(dl) v(dlb) v(sae) v(q) v(out) v(outb) v(xsense.ca) v(xsense.cb)
 * Gear and reltol 1e-4 are needed: trapezoidal steps or a looser reltol
-* move the latch decision by several mV. The 1 GOhm node shunts let the
-* operating point of the bias loop converge on every mismatch draw, at 1 nA or
-* less on any node.
-.option klu method=gear reltol=1e-4 noopiter rshunt=1e9
+* move the latch decision by several mV. The 30 MOhm node shunts let the
+* operating point of the bias loop converge on every mismatch draw at the cold
+* corners, where the first-stage output floats in Newton steps. They draw 44 nA or
+* less from any node.
+.option klu method=gear reltol=1e-4 noopiter rshunt=3e7
 
 .control
 set num_threads=1
@@ -68,11 +69,11 @@ while mode < 2
   else
     echo offset: low-power mode
     alterparam fast=0
-    alterparam period=12n
-    alterparam high=6n
+    alterparam period=16n
+    alterparam high=8n
     set outfile = offset_lp.txt
-    set per = 12e-9
-    set sample = 5.4e-9
+    set per = 16e-9
+    set sample = 7.5e-9
   end
   alterparam vstart=0
   alterparam vstop=0
@@ -80,6 +81,7 @@ while mode < 2
   reset
   set lo = -16e-3
   set hi = 16e-3
+  let undecided = 0
 
   * Bisect on the first decision after the idle operating point.
   let step = 0
@@ -92,7 +94,11 @@ while mode < 2
     alter vdlmx dc=$&nhalf
     tran 10p $sample 0 0.2n
     let split = v(out)-v(outb)
+    let decision = 0
     meas tran decision find split at=$sample
+    if abs(decision) < 0.3
+      let undecided = 1
+    end
     if decision > 0
       set hi = $mid
     else
@@ -116,7 +122,12 @@ while mode < 2
   let vin = v(dl)-v(dlb)
   let sae = v(sae)
   let q = v(q)
-  wrdata $outfile vin sae q
+  * Write no ramp after an undecided latch, so the post step fails.
+  if undecided = 0
+    wrdata $outfile vin sae q
+  else
+    echo offset: latch undecided in a bisection step, no ramp written
+  end
 
   * Gain from the settled collectors late in the first and last cycles.
   let tfirst = 2e-9+0.4*$per

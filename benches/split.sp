@@ -4,8 +4,10 @@ kudsa13 data-line split at SAE, 16 reads of preset data
 .include benches/stim/split.stim
 
 * The print step also caps the internal step, so it is no finer than the
-* edges need.
-.option klu
+* edges need. The 30 MOhm node shunts let the operating point of the four
+* bias loops converge on every mismatch draw; they draw 44 nA or less from any
+* node, against 12 uA of cell current.
+.option klu rshunt=3e7
 .tran 0.2n 185n
 
 .control
