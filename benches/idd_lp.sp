@@ -6,7 +6,7 @@ kudsa13 supply current, continuous reads at 25 MHz, low-power mode
 * The print step also caps the internal step, so it is no finer than the
 * edges need.
 .option klu
-.tran 1n 340n
+.tran 1n 380n
 
 .control
 set num_threads=1

@@ -9,6 +9,8 @@ ROWS, COLUMNS, BITS = 16, 16, 4
 SEED = 13
 HOLD_NS = 0.3
 EDGE_NS = 0.05
+SPEED_CHANGE_NS = 1.0
+BIAS_SETTLE_NS = 119.0
 INPUTS = ["rst_n", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["speed", "stby"]
 
 
@@ -117,6 +119,8 @@ class Bench:
         self.stop_clock = stop_clock
         self.tail = tail_ns
         self.first_edge = 2 * period_ns if not stop_clock else 0.0
+        if speed == 0 and not stop_clock:
+            self.first_edge = max(self.first_edge, SPEED_CHANGE_NS + BIAS_SETTLE_NS)
 
     def tstop(self):
         if self.stop_clock:
@@ -141,6 +145,12 @@ class Bench:
         idle = {name: 0 for name in INPUTS}
         idle.update(speed=self.speed, stby=self.stby, rst_n=0)
         points = [(0.0, idle[pin])]
+
+        # Power up in fast mode and change SPEED once the supply is up, because
+        # the operating point of the low-power bias loop does not converge in
+        # the macro. The first access waits the bias settling time.
+        if pin == "speed" and self.speed == 0 and not self.stop_clock:
+            points = [(0.0, 1), (SPEED_CHANGE_NS, 1), (SPEED_CHANGE_NS + EDGE_NS, 0)]
         release = self.first_edge - 0.75 * self.period if not self.stop_clock else 1.0
         if pin == "rst_n":
             points += [(release, 0), (release + EDGE_NS, 1)]

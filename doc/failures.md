@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the macro was built, with its cause and the fix. Figures are from schematic runs of `signoff sim` at the corner named.
+
+## Precharge restarted into a closing word line
+
+Precharge restarting one gate after CLK fell overlapped the closing word line and pulled a just-written 0 back up. The cause was a precharge timed from CLK itself. pre_b now falls from a copy of the falling edge delayed past the word line's close at every corner (controller timing bench, reopen margin 0.17 ns at fs_cold).
+
+## Neighbour column written while the word line closed
+
+The input latches reopened as soon as wlen fell, so the next column select reached the mux while WL[0] was still closing after a write, and the cell beside the written one could take the data line's 0. The latches now reopen from the same delayed falling edge as the precharge. The march post step compares all 256 cells with their expected contents at the end of the run, so a lost neighbour counts as a bit error.
+
+## Offset bench presets on a port node
+
+The offset bench preset `xlatch.q`, which is the output latch's port and has no node of that name inside, so every one of 30 samples failed with "IC on non-existent node". The preset now names the top-level net `q` and the inner `xlatch.qb`.
+
+## Bias loop operating point did not converge
+
+The operating point of the tail bias failed on 2 of 8 mismatch draws at tt, and took over 3,000 Newton iterations or failed at ss_cold. The first-stage output y of the error amplifier floats during Newton steps with both halves of the first stage cut off, and the kit's resistor and PSP internal nodes then give a singular matrix. The mismatch benches (offset, split) set `rshunt=3e7`, which draws at most 44 nA from any node. A shunt at y alone fixed it in a test, so a defined weak path at y is the circuit fix still to be made.
+
+## Standby release took 290 ns
+
+After STBY fell, the tail current took 290 ns to come within 5 % at tt, against 100 ns. The first stage of the error amplifier ran at about 100 nA into a 150 fF Miller capacitor, so the bias line slewed at about 1 V/us, and the start-up path let go at a bias of 0.4 V, where the loop gain is still small.
+
+| Attempt | Change | Release settling, tt |
+|---|---|---|
+| 1 | 37 to 96 fF from stby_b onto the amplifier bias node | 287 to 291 ns, no effect |
+| 2 | amplifier bias PMOS L from 12 to 2 um, Miller capacitor from 10 to 8 um square | 115 ns, phase margin 62 deg |
+| 3 | as 2, start-up pull-down 0.3/0.5 um, start-up sense L from 0.4 to 6 um | 35 ns, phase margin 61 deg |
+
+Attempt 3 is in the design. Over the five corners bias_startup gives 80.7 ns at worst (ss_cold, supply ramp) and bias_loop 53.6 deg at worst (fs_cold).
+
+## Bias start-up bench counted the sense latch
+
+The first bias start-up bench took the tail current from the sense amplifiers' supply. With both data lines at exactly the same voltage the sense latches sat at their balanced point and drew about 35 uA each, so the low-power current at fs_cold read 209 uA instead of 50 uA. The bench now sums the drain currents of the four tail devices.
+
+## Low-power latch undecided in the offset bench
+
+At ss_cold, sample 1, the low-power latch had not decided 3.4 ns after SAE, so every bisection step read zero and the search ran to the end of its range. The decision is now sampled 5.5 ns after SAE in low-power mode, and a bisection step whose latch is within 0.3 V of balance voids the run. The same sample still fails, because its bias line sits at 1.04 V, close to VDD. This is open, and offset_lp stands in signoff/pending.
+
+## March too slow for its budget
+
+The first march at tt had not finished after 20 CPU-minutes. ngspice caps its internal step at the print step, and the decks printed every 50 ps. The macro benches now print at 0.5 ns (1 ns in low-power mode), and [spice] sets reltol to 2e-3. The march at tt then took 13.4 CPU-minutes, of which the operating point is about 1.4.
