@@ -46,7 +46,7 @@ cq q 0 10f
 * operating point of the bias loop converge on every mismatch draw at the cold
 * corners, where the first-stage output floats in Newton steps. They draw 44 nA or
 * less from any node.
-.option klu method=gear reltol=1e-4 noopiter rshunt=3e7
+.option klu method=gear reltol=1e-4 rshunt=3e7 gminsteps=0
 
 .control
 set num_threads=1
@@ -54,8 +54,9 @@ set wr_vecnames
 set wr_singlescale
 
 * For each mode, seven single decisions bisect +-16 mV down to 0.25 mV,
-* then a ramp of 0.2 mV a cycle over 0.8 mV around that point is written
-* for the offset measurement.
+* then a ramp of 0.4 mV a cycle over 2.4 mV around that point is written
+* for the offset measurement. The ramp is wide enough for the few tenths of a
+* mV by which earlier decisions shift the flip.
 let mode = 0
 while mode < 2
   if mode = 0
@@ -109,15 +110,15 @@ while mode < 2
   end
 
   * Ramp through the bisected interval, one decision a cycle.
-  let start = ($lo+$hi)/2-0.4e-3
-  let stop = start+0.8e-3
+  let start = ($lo+$hi)/2-1.2e-3
+  let stop = start+2.4e-3
   set start = "$&start"
   set stop = "$&stop"
   alterparam vstart=$start
   alterparam vstop=$stop
-  alterparam cycles=5
+  alterparam cycles=7
   reset
-  let tramp = 2e-9+5*$per
+  let tramp = 2e-9+7*$per
   tran 10p $&tramp 0 0.5n
   let vin = v(dl)-v(dlb)
   let sae = v(sae)
@@ -131,7 +132,7 @@ while mode < 2
 
   * Gain from the settled collectors late in the first and last cycles.
   let tfirst = 2e-9+0.4*$per
-  let tlast = tfirst+4*$per
+  let tlast = tfirst+6*$per
   let collector = v(xsense.ca)-v(xsense.cb)
   let input = v(dl)-v(dlb)
   meas tran cfirst find collector at=$&tfirst

@@ -9,7 +9,7 @@ kudsa13 data-line split at SAE, 16 reads of preset data
 * node, against 12 uA of cell current. Source stepping alone finds that point
 * in a fifth of the time that gmin stepping takes before it fails.
 .option klu rshunt=3e7 gminsteps=0
-.tran 0.2n 185n
+.tran 0.5n 185n
 
 .control
 set num_threads=1

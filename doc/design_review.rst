@@ -70,12 +70,12 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
    * - 12
      - An address that meets only the latch's own setup can arrive after wlen and open the previous row briefly.
      - Risks split and writes.
-     - Not built yet. The pin setup must cover the latch and the row and column decode before wlen, and the macro benches must drive inputs at that limit.
+     - The README states 1.0 ns of setup and 0.2 ns of hold on every input, from the controller timing bench (0.8 ns from A to the column select at ss_cold, and a wrong word line below 0.24 ns of setup). The macro benches do not yet drive their inputs at those limits.
      - ``input_setup_hold`` in ``signoff/pending``.
    * - 13
      - STBY raised together with CE low right after a read powers the bias down before SAE of that read.
      - Risks Q on the last read before standby.
-     - Not built yet. STBY and SPEED may change only after a rising edge has captured CE low and the previous access has ended; a bench with a read followed by the earliest permitted standby entry is to be added.
+     - The README allows STBY and SPEED to change only after a rising edge has captured CE low and the previous access has ended. No bench runs a read followed by the earliest permitted standby entry yet.
      - ``standby_after_read`` in ``signoff/pending``.
    * - 14
      - Rows stated on the extracted column were measured on schematics, so 15 fF of layout on the data line would take the split from 45 to 34 mV unseen.

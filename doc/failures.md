@@ -40,4 +40,20 @@ At ss_cold, sample 1, the low-power latch had not decided 3.4 ns after SAE, so e
 
 ## March too slow for its budget
 
-The first march at tt had not finished after 20 CPU-minutes. ngspice caps its internal step at the print step, and the decks printed every 50 ps. The macro benches now print at 0.5 ns (1 ns in low-power mode), and [spice] sets reltol to 2e-3. The march at tt then took 13.4 CPU-minutes, of which the operating point is about 1.4.
+The first march at tt had not finished after 20 CPU-minutes. ngspice caps its internal step at the print step, and the decks printed every 50 ps. The macro benches now print at 0.5 ns (1 ns in low-power mode). The march at tt then took 13.4 CPU-minutes with reltol at 2e-3, of which the operating point is about 1.4.
+
+## Wrong reads from a loose tolerance
+
+With reltol at 2e-3, march_fast read inverted data on every read through column selects 2 and 3 at ff_hot and fs_cold (93 bit errors at ff_hot), although every cell held the right value at the end. At ff_hot, cycle 18 showed the same data-line split and collector split as cycle 16, which read correctly, and the sense latch still resolved the other way. The same 215 ns at reltol 1e-3 read correctly, and at reltol 2e-3 with the step capped at 0.1 ns it still failed, so the error is in the integration of the latch's regeneration. [spice] is back at reltol 1e-3.
+
+## Low-power macro did not reach an operating point
+
+march_lp at tt stopped before its first step: the operating point of the macro with SPEED low failed in gmin stepping, source stepping and the transient start alike. The low-power setting of the bias loop is the hard case (3,000 iterations or a failure for the tail bias alone at ss_cold). The low-power benches now power up with SPEED high and lower it at 1 ns, and the first access waits until 120 ns, beyond the 100 ns of the bias_startup row. The march benches and the split bench also use the node shunts above and go straight to source stepping, which found the operating point at ss_cold in 825 iterations where gmin stepping ran for minutes and failed.
+
+## Split bench spent six minutes on its operating point
+
+With mismatch, gmin stepping of the split bench failed after about 6 CPU-minutes before source stepping found the point. Going straight to source stepping took 65 s.
+
+## Standby current over its limit
+
+standby gives 1.196 uA at ff_hot against 1 uA (schematic, `signoff sim ... standby --corner ff_hot`). The array_leak bench gives 0.40 uA for the array and 0.13 uA for the decoder at ff_hot, so about 0.67 uA comes from the controller's kit cells and the four sense columns. No change has been tried yet. The bitcell L and the controller's cell count are the levers.
