@@ -57,3 +57,11 @@ With mismatch, gmin stepping of the split bench failed after about 6 CPU-minutes
 ## Standby current over its limit
 
 standby gives 1.196 uA at ff_hot against 1 uA (schematic, `signoff sim ... standby --corner ff_hot`). The array_leak bench gives 0.40 uA for the array and 0.13 uA for the decoder at ff_hot, so about 0.67 uA comes from the controller's kit cells and the four sense columns. No change has been tried yet. The bitcell L and the controller's cell count are the levers.
+
+## Timestep too small in the marches
+
+At reltol 1e-3, march_fast at fs_cold stopped at 251 ns with "timestep too small" on a controller node, and every march_lp run had stopped the same way or run out of time. abstol of 100 pA and vntol of 10 uV in [spice] let the same fs_cold run pass 262 ns; so did the trapezoidal method, which was not adopted because gear damps the latch edges. The march benches set `minutes` to 30 (fast) and 45 (low-power).
+
+## Low-power reads return wrong data
+
+idd_lp at tt returns wrong data on 12 of its 24 bits at reltol 1e-3 (18 at 2e-3), starting with an exact inversion of the first read. The offset bench resolves its ramp correctly in low-power mode with a gain of about 6, so the fault lies in the macro's low-power read and not in the pair's small-signal behaviour. The cause is not found yet, and march_lp, access_lp and the low-power supply current stand in signoff/pending.
