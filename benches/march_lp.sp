@@ -3,12 +3,13 @@ kudsa13 64-cycle march, low-power mode, 25 MHz
 .include benches/macro_dut.inc
 .include benches/stim/march_lp.stim
 
-* The print step also caps the internal step, so it is no finer than the
-* edges need. The 30 MOhm node shunts and source stepping alone let the
+* The print step also caps the internal step. At 0.5 ns or more, steps across
+* the sense latch's regeneration landed it on the wrong side in some reads.
+* The 30 MOhm node shunts and source stepping alone let the
 * operating point of the four bias loops converge at the cold corners; the
 * shunts draw 44 nA or less from any node, against 12 uA of cell current.
 .option klu rshunt=3e7 gminsteps=0
-.tran 1n 2700n
+.tran 0.25n 2700n
 
 .control
 set num_threads=1

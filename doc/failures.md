@@ -64,4 +64,4 @@ At reltol 1e-3, march_fast at fs_cold stopped at 251 ns with "timestep too small
 
 ## Low-power reads return wrong data
 
-idd_lp at tt returns wrong data on 12 of its 24 bits at reltol 1e-3 (18 at 2e-3), starting with an exact inversion of the first read. The offset bench resolves its ramp correctly in low-power mode with a gain of about 6, so the fault lies in the macro's low-power read and not in the pair's small-signal behaviour. The cause is not found yet, and march_lp, access_lp and the low-power supply current stand in signoff/pending.
+idd_lp at tt returned wrong data on 12 of its 24 bits at reltol 1e-3 (18 at 2e-3), starting with an exact inversion of the first read, although the collectors were 0.2 V apart when the sense latch fired. The same run with the step capped at 0.5 ns still had 8 wrong bits, and at 0.25 ns it read all 24 correctly (0.149 mA). Steps of 0.5 ns or more across the latch's regeneration let the solver land on the wrong side. Every bench that reads (march_fast, march_lp, idd_read, idd_lp) now caps the step at 0.25 ns, which costs CPU time against the plan's budget.
