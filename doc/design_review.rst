@@ -55,7 +55,7 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
    * - 9
      - The simulation plan took 287 CPU-minutes, over CI's limit on two cores.
      - Blocks CI on a small machine.
-     - All of sign-off stays within 200 CPU-minutes; the march benches set ``minutes``.
+     - Not met. The whole sign-off took 321 CPU-minutes (44 minutes on 8 cores), mostly because every reading bench caps its step at 0.25 ns so that the sense latch resolves correctly. The march benches set ``minutes``.
      - CPU time of every bench in the README.
    * - 10
      - Precharge restarting one gate after CLK falls overlaps the closing word line and pulls a just-written 0 back up.

@@ -22,21 +22,36 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), with the estimated wire loads marked in the SPICE. The run is named beside each figure. Figures from `signoff sim` runs are at one corner; the whole `signoff run` covers every corner of each row.
+Every figure below comes from the schematic netlists (no block is drawn yet), with the estimated wire loads marked in the SPICE. Unless noted, the run is the whole `signoff run signoff/kudsa13.toml` of CI on a clean clone, which ends SIGNOFF OPEN: everything that fails is listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| march_typical, bit errors | 0 | 0 of 384 bits checked | tt | `signoff sim ... march_fast --corner tt` |
-| access_fast | 2.5 ns | 1.415 ns | tt | same run |
-| access_fast_stretch | 1.8 ns | 1.415 ns | tt | same run |
-| supply_current | 0.5 mA | 0.393 mA | tt | `signoff sim ... idd_read --corner tt` |
-| standby_current | 1 uA | 1.196 uA (missed) | ff_hot | `signoff sim ... standby --corner ff_hot` |
-| bias_stability | 45 deg | 53.6 deg | fs_cold, worst of five | `signoff sim ... bias_loop` at all corners |
-| bias_startup | 100 ns | 80.7 ns | ss_cold, worst of five | `signoff sim ... bias_startup` at all corners |
+| march_typical, bit errors | 0 | 0 of 384 bits checked | tt | met |
+| march_fast, bit errors | 0 | 0 at every corner | all five | met |
+| access_fast | 2.5 ns | 2.232 ns | ss_cold | met |
+| access_fast_stretch | 1.8 ns | 2.232 ns | ss_cold | missed (stretch) |
+| march_lp, bit errors | 0 | 60 at ff_hot, 48 at ss_cold, tt stops at 2.6 us | | not met |
+| access_lp | 5 ns | 4.81 ns at ss_cold, no value at tt | | not met |
+| split | 40 mV | 240.7 mV (`signoff sim`, 6 samples at tt and ss_cold) | ss_cold | see signoff/pending |
+| offset_fast, sigma | 4 mV | 5.0 to 6.6 mV (reltol 2e-3 run, 28 to 30 samples) | ff_hot | not met |
+| offset_lp, sigma | 4 mV | 4.0 to 4.7 mV (same run) | ff_hot | not met |
+| supply_current | 0.5 mA | 0.393 mA (reltol 2e-3 run) | tt | see signoff/pending |
+| supply_current_lp_stretch | 0.1 mA | 0.149 mA (single run, step 0.25 ns) | tt | missed (stretch) |
+| standby_current | 1 uA | 1.203 uA | ff_hot | not met |
+| bias_stability | 45 deg | 53.9 deg | fs_cold | met |
+| bias_startup | 100 ns | 77.1 ns | ss_cold | met |
 
-The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, each with its figure or reason.
+March timing in fast mode (march_fast, schematic), from CLK at 50 %:
 
-March timing at tt, fast mode (march_fast, schematic), from CLK at 50 %: wlen 0.144 ns, word line 0.367 ns, SAE 0.812 ns, Q 1.415 ns.
+| Corner | wlen (ns) | Word line (ns) | SAE (ns) | Q (ns) |
+|---|---|---|---|---|
+| tt | 0.139 | 0.364 | 0.791 | 1.437 |
+| ss_cold | 0.214 | 0.563 | 1.134 | 2.232 |
+| ff_hot | 0.103 | 0.272 | 0.640 | 1.058 |
+| sf_hot | 0.172 | 0.463 | 1.027 | 1.784 |
+| fs_cold | 0.115 | 0.294 | 0.613 | 1.175 |
+
+The sense enable fires late against the plan, so the data-line split at SAE is 240 to 490 mV rather than about 80 mV. The model, the logic bench, the flow, the drawn column and the datasheet are not built yet.
 
 ## Setting up
 
@@ -79,18 +94,20 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 
 | Bench | Circuit | Prints | CPU time of one run |
 |---|---|---|---|
-| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | 13.4 min (tt) |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | see below |
-| split | macro, 16 reads of preset data, mismatch | split_mv for each read | see below |
-| offset | sense amplifier, bias and output latch, ramp on the data lines, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | 16 s a sample (ss_cold) |
-| idd_read | macro, reads at 100 MHz | idd_ma | 3.2 min (tt) |
-| idd_lp | macro, reads at 25 MHz | idd_ma | see below |
-| standby | macro, clock stopped, STBY high | istby_ua | see below |
-| bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | 2.5 s |
-| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | 4 s |
+| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | about 14 min |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | 20 to 25 min |
+| split | macro, 16 reads of preset data, mismatch | split_mv for each read | about 5 min a sample |
+| offset | sense amplifier, bias and output latch, ramp on the data lines, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | about 25 s a sample |
+| idd_read | macro, reads at 100 MHz | idd_ma | about 4 min |
+| idd_lp | macro, reads at 25 MHz | idd_ma | about 5 min |
+| standby | macro, clock stopped, STBY high | istby_ua | 1 min |
+| bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | 1 s |
+| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | 15 s |
 | ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | |
 | column_rw | one column group with the array, outside sign-off | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | |
+
+The times are wall-clock times of single-threaded runs taken from the CI run on 8 cores, where every core was busy. The whole sign-off took 321 CPU-minutes and 44 minutes on 8 cores, over the budget of 200 CPU-minutes. The step cap of 0.25 ns that the reading benches need (doc/failures.md) costs most of the difference. The march benches set `minutes` to 30 and 60.
 
 ## Files
 

@@ -65,3 +65,11 @@ At reltol 1e-3, march_fast at fs_cold stopped at 251 ns with "timestep too small
 ## Low-power reads return wrong data
 
 idd_lp at tt returned wrong data on 12 of its 24 bits at reltol 1e-3 (18 at 2e-3), starting with an exact inversion of the first read, although the collectors were 0.2 V apart when the sense latch fired. The same run with the step capped at 0.5 ns still had 8 wrong bits, and at 0.25 ns it read all 24 correctly (0.149 mA). Steps of 0.5 ns or more across the latch's regeneration let the solver land on the wrong side. Every bench that reads (march_fast, march_lp, idd_read, idd_lp) now caps the step at 0.25 ns, which costs CPU time against the plan's budget.
+
+## Operating point of idd_read lost with tighter tolerances
+
+With abstol and vntol in [spice], the operating point of idd_read at tt failed in every stepping method. The two options now sit in the march decks alone, where they stop the timestep failures, and [spice] keeps reltol 1e-3 with gear.
+
+## Split runs stopped on the replica transistor
+
+In the run with reltol 2e-3, 6 of the 15 split runs stopped with "timestep too small" on the replica npn13G2 of a tail bias, and 3 of 15 with abstol and vntol added. The same bench at reltol 1e-3 alone ran all six samples at tt and ss_cold (`signoff sim`), with a worst split of 240.7 mV.
