@@ -72,4 +72,4 @@ With abstol and vntol in [spice], the operating point of idd_read at tt failed i
 
 ## Split runs stopped on the replica transistor
 
-In the run with reltol 2e-3, 6 of the 15 split runs stopped with "timestep too small" on the replica npn13G2 of a tail bias, and 3 of 15 with abstol and vntol added. The same bench at reltol 1e-3 alone ran all six samples at tt and ss_cold (`signoff sim`), with a worst split of 240.7 mV.
+In the run with reltol 2e-3, 6 of the 15 split runs stopped with "timestep too small" on the replica npn13G2 of a tail bias, and 3 of 15 with abstol and vntol added. The same bench at reltol 1e-3 alone, with its step then capped at 0.2 ns, ran all six samples at tt and ss_cold (`signoff sim`), with a worst split of 240.7 mV. The step cap is now 0.5 ns.
