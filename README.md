@@ -32,7 +32,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), wi
 | access_fast_stretch | 1.8 ns | 2.232 ns | ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 60 at ff_hot, 48 at ss_cold, tt stops at 2.6 us | | not met |
 | access_lp | 5 ns | 4.81 ns at ss_cold, no value at tt | | not met |
-| split | 40 mV | 240.7 mV (`signoff sim`, 6 samples at tt and ss_cold) | ss_cold | see signoff/pending |
+| split | 40 mV | 240.7 mV where runs finish; 3 of 15 runs stop | ss_cold | not met |
 | offset_fast, sigma | 4 mV | 5.0 to 6.6 mV (reltol 2e-3 run, 28 to 30 samples) | ff_hot | not met |
 | offset_lp, sigma | 4 mV | 4.0 to 4.7 mV (same run) | ff_hot | not met |
 | supply_current | 0.5 mA | 0.393 mA (reltol 2e-3 run) | tt | see signoff/pending |
