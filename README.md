@@ -22,7 +22,7 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), with the estimated wire loads marked in the SPICE. Unless noted, the run is the whole `signoff run signoff/kudsa13.toml` of CI on a clean clone, which ends SIGNOFF OPEN: everything that fails is listed in `signoff/pending`.
+Every figure below comes from the schematic netlists (no block is drawn yet), with the estimated wire loads marked in the SPICE. Unless noted, the run is the last whole `signoff run signoff/kudsa13.toml` of CI on a clean clone. That run ended SIGNOFF FAIL because split and supply_current were not yet listed; both are now in `signoff/pending`, with every other row that fails.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -32,10 +32,10 @@ Every figure below comes from the schematic netlists (no block is drawn yet), wi
 | access_fast_stretch | 1.8 ns | 2.232 ns | ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 60 at ff_hot, 48 at ss_cold, tt stops at 2.6 us | | not met |
 | access_lp | 5 ns | 4.81 ns at ss_cold, no value at tt | | not met |
-| split | 40 mV | 240.7 mV where runs finish; 3 of 15 runs stop | ss_cold | not met |
+| split | 40 mV | 241.1 mV where runs finish; 3 of 15 runs stop | ss_cold | not met |
 | offset_fast, sigma | 4 mV | 5.0 to 6.6 mV (reltol 2e-3 run, 28 to 30 samples) | ff_hot | not met |
 | offset_lp, sigma | 4 mV | 4.0 to 4.7 mV (same run) | ff_hot | not met |
-| supply_current | 0.5 mA | 0.393 mA (reltol 2e-3 run) | tt | see signoff/pending |
+| supply_current | 0.5 mA | 0.393 mA in the first CI run (reltol 2e-3, before the tail-bias pull-up); no value in the last run, whose operating point fails | tt | not met |
 | supply_current_lp_stretch | 0.1 mA | 0.149 mA (single run, step 0.25 ns) | tt | missed (stretch) |
 | standby_current | 1 uA | 1.203 uA | ff_hot | not met |
 | bias_stability | 45 deg | 53.9 deg | fs_cold | met |

@@ -66,10 +66,14 @@ At reltol 1e-3, march_fast at fs_cold stopped at 251 ns with "timestep too small
 
 idd_lp at tt returned wrong data on 12 of its 24 bits at reltol 1e-3 (18 at 2e-3), starting with an exact inversion of the first read, although the collectors were 0.2 V apart when the sense latch fired. The same run with the step capped at 0.5 ns still had 8 wrong bits, and at 0.25 ns it read all 24 correctly (0.149 mA). Steps of 0.5 ns or more across the latch's regeneration let the solver land on the wrong side. Every bench that reads (march_fast, march_lp, idd_read, idd_lp) now caps the step at 0.25 ns, which costs CPU time against the plan's budget.
 
-## Operating point of idd_read lost with tighter tolerances
+## abstol and vntol kept to the marches
 
-With abstol and vntol in [spice], the operating point of idd_read at tt failed in every stepping method. The two options now sit in the march decks alone, where they stop the timestep failures, and [spice] keeps reltol 1e-3 with gear.
+abstol and vntol were first set in [spice] for every bench. They now sit in the march decks alone, where they stop the timestep failures, and [spice] keeps reltol 1e-3 with gear. Moving them did not bring back the operating point of idd_read (below).
 
 ## Split runs stopped on the replica transistor
 
 In the run with reltol 2e-3, 6 of the 15 split runs stopped with "timestep too small" on the replica npn13G2 of a tail bias, and 3 of 15 with abstol and vntol added. The same bench at reltol 1e-3 alone, with its step then capped at 0.2 ns, ran all six samples at tt and ss_cold (`signoff sim`), with a worst split of 240.7 mV. The step cap is now 0.5 ns.
+
+## Operating point of idd_read lost after the tail-bias pull-up
+
+In the last CI run idd_read at tt gave no value: dynamic gmin stepping, true gmin stepping and source stepping all failed, with singular-matrix warnings on controller nodes. It passed in the first CI run (0.393 mA), before the weak pull-up went into the tail bias. Reltol 2e-3 does not bring it back, and 1 GOhm node shunts with source stepping alone do not either. The marches converge only with 30 MOhm shunts, which would add tens of microamperes to a supply current, so supply_current stands in signoff/pending until the bias loop's operating point is made robust in the circuit.
