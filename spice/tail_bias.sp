@@ -60,14 +60,14 @@ xmd nb nb vss vss sg13_lv_nmos w=1u l=4u
 * level, because the loop gain is small while the dVbe cell draws little.
 xmu1 su bias vss vss sg13_lv_nmos w=0.15u l=6u
 xmu2 y su vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmu3 su stby vdd vdd sg13_lv_pmos w=0.15u l=40u
+xmu4 su stby vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * weak pull-up on the first-stage output
 * About 60 nA, a tenth of a branch. When a disturbance drives the bias line
 * high enough to pull both amplifier inputs below their common-mode range, y
 * would float, so this turns the second stage off and the loop recovers.
 xmy y vss vdd vdd sg13_lv_pmos w=0.15u l=40u
-xmu3 su stby vdd vdd sg13_lv_pmos w=0.15u l=40u
-xmu4 su stby vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * standby
 xmoff bias stby vss vss sg13_lv_nmos w=0.5u l=0.13u

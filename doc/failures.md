@@ -16,7 +16,7 @@ The offset bench preset `xlatch.q`, which is the output latch's port and has no 
 
 ## Bias loop operating point did not converge
 
-The operating point of the tail bias failed on 2 of 8 mismatch draws at tt, and took over 3,000 Newton iterations or failed at ss_cold. The first-stage output y of the error amplifier floats during Newton steps with both halves of the first stage cut off, and the kit's resistor and PSP internal nodes then give a singular matrix. The mismatch benches (offset, split) set `rshunt=3e7`, which draws at most 44 nA from any node. A shunt at y alone fixed it in a test, so a defined weak path at y is the circuit fix still to be made.
+The operating point of the tail bias failed on 2 of 8 mismatch draws at tt, and took over 3,000 Newton iterations or failed at ss_cold. The first-stage output y of the error amplifier floats during Newton steps with both halves of the first stage cut off, and the kit's resistor and PSP internal nodes then give a singular matrix. The mismatch benches (offset, split) set `rshunt=3e7`, which draws at most 44 nA from any node. A shunt at y alone fixed it in a test. A weak pull-up at y (xmy, about 60 nA) is now in the circuit, but the benches still need the shunts.
 
 ## Standby release took 290 ns
 
