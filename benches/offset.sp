@@ -39,14 +39,11 @@ xlatch out outb q vdd 0 output_latch
 xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1
 cq q 0 10f
 
-.ic v(q)=0 v(xlatch.qb)={vdd}
+.nodeset v(q)=0 v(xlatch.qb)={vdd}
 .save v(dl) v(dlb) v(sae) v(q) v(out) v(outb) v(xsense.ca) v(xsense.cb)
 * Gear and reltol 1e-4 are needed: trapezoidal steps or a looser reltol
-* move the latch decision by several mV. The 30 MOhm node shunts let the
-* operating point of the bias loop converge on every mismatch draw at the cold
-* corners, where the first-stage output floats in Newton steps. They draw 44 nA or
-* less from any node.
-.option klu method=gear reltol=1e-4 rshunt=3e7 gminsteps=0
+* move the latch decision by several mV.
+.option klu method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1

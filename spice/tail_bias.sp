@@ -26,34 +26,40 @@ xmr er bias vss vss sg13_lv_nmos w=0.25u l=0.13u
 xmp1 c1 c1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmp2 c2 c2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* error current into the bias line
-* A quarter of I2 is sourced and a quarter of I1 sunk, so the bias line is the
-* loop's only high-impedance node and its reservoir sets the dominant pole.
-* The NMOS mirror runs at a gate voltage near the bias line's, so both copies
-* see the drain voltage of their diodes and the branches match within 3 %.
-xmp3 bias c2 vdd vdd sg13_lv_pmos w=2u l=1u
-xmp4 n1 c1 vdd vdd sg13_lv_pmos w=2u l=1u
-xmn1 n1 n1 vss vss sg13_lv_nmos w=0.15u l=2u
-xmn2 bias n1 vss vss sg13_lv_nmos w=0.15u l=2u
+* error node, a quarter of I1 against a quarter of I2
+* x is the loop's one high-impedance node, and the 100 fF from x to VDD sets
+* the dominant pole (71 deg or more of phase margin over the corners).
+xmp3 x c1 vdd vdd sg13_lv_pmos w=2u l=1u
+xmp4 n2 c2 vdd vdd sg13_lv_pmos w=2u l=1u
+xmn1 n2 n2 vss vss sg13_lv_nmos w=0.3u l=4u
+xmn2 x n2 vss vss sg13_lv_nmos w=0.3u l=4u
+xcx x vdd cap_cmim w=8u l=8u
 
-* start-up, pushes the bias line up until I1 reaches about 1 uA
-* With no current both error copies are zero, so the zero state would hold
-* without it. A copy of I1 against a 0.2 uA pull-up decides, because a voltage
-* threshold on the bias line has no room at ff_hot in low-power mode.
+* bias line driver
+* The diode holds the bias line at low impedance, because every SAE edge
+* takes the tail gate's charge from it. A high-impedance line ratcheted down
+* by 20 mV a read in low-power mode.
+xm5 bias x vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmd bias bias vss vss sg13_lv_nmos w=0.3u l=1u
+
+* start-up, pulls x down until I2 reaches about 0.3 uA
+* With no current the error copies are both zero, so the zero state would
+* hold without it. A copy of I2 against a 0.1 uA pull-up decides, because a
+* voltage threshold on the bias line has no room at ff_hot in low-power mode.
 xmsc sb stby vdd vdd sg13_lv_pmos w=0.15u l=40u
-xmsn sb n1 vss vss sg13_lv_nmos w=0.3u l=2u
+xmsn sb n2 vss vss sg13_lv_nmos w=0.6u l=4u
 xmsl sb stby vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmi1 su sb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmi2 su sb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xmsp bias su vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xmsp x sb vss vss sg13_lv_nmos w=0.15u l=1u
 
 * standby
-* Grounding the bias line stops every branch, since all of them follow the
-* replica tail.
+* Grounding the bias line and lifting x stops every branch.
+xmi1 stby_b stby vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmi2 stby_b stby vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmox x stby_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmoff bias stby vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* bias line reservoir and dominant pole
-* About 100 fF rides through the tail switching on.
-xcb bias vss cap_cmim w=8.2u l=8.2u
+* bias line reservoir
+* About 40 fF, so the diode's second pole stays above 40 MHz.
+xcb bias vss cap_cmim w=5u l=5u
 
 .ends tail_bias
