@@ -3,12 +3,7 @@ kudsa13 data-line split at SAE, 16 reads of preset data
 .include benches/macro_dut.inc
 .include benches/stim/split.stim
 
-* The print step also caps the internal step, so it is no finer than the
-* edges need. The 30 MOhm node shunts let the operating point of the four
-* bias loops converge on every mismatch draw; they draw 44 nA or less from any
-* node, against 12 uA of cell current. Source stepping alone finds that point
-* in a fifth of the time that gmin stepping takes before it fails.
-.option klu rshunt=3e7 gminsteps=0
+.option klu
 .tran 0.5n 185n
 
 .control

@@ -59,7 +59,7 @@ xmox x stby_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmoff bias stby vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bias line reservoir
-* About 40 fF, so the diode's second pole stays above 40 MHz.
+* Kept small, so the diode's pole stays well above the loop's crossover.
 xcb bias vss cap_cmim w=5u l=5u
 
 .ends tail_bias

@@ -16,7 +16,7 @@ The offset bench preset `xlatch.q`, which is the output latch's port and has no 
 
 ## Bias loop operating point did not converge
 
-The operating point of the tail bias failed on 2 of 8 mismatch draws at tt, and took over 3,000 Newton iterations or failed at ss_cold. The first-stage output y of the error amplifier floats during Newton steps with both halves of the first stage cut off, and the kit's resistor and PSP internal nodes then give a singular matrix. The mismatch benches (offset, split) set `rshunt=3e7`, which draws at most 44 nA from any node. A shunt at y alone fixed it in a test. A weak pull-up at y (xmy, about 60 nA) is now in the circuit, but the benches still need the shunts.
+The operating point of the tail bias failed on 2 of 8 mismatch draws at tt, and took over 3,000 Newton iterations or failed at ss_cold. The first-stage output y of the error amplifier floats during Newton steps with both halves of the first stage cut off, and the kit's resistor and PSP internal nodes then give a singular matrix. The mismatch benches (offset, split) set `rshunt=3e7`, which draws at most 44 nA from any node. A shunt at y alone fixed it in a test. A weak pull-up at y (xmy, about 60 nA) went into the circuit, but the benches still needed the shunts. The bias has since been redesigned (below), and no bench sets them.
 
 ## Standby release took 290 ns
 
@@ -76,4 +76,28 @@ In the run with reltol 2e-3, 6 of the 15 split runs stopped with "timestep too s
 
 ## Operating point of idd_read lost after the tail-bias pull-up
 
-In the last CI run idd_read at tt gave no value: dynamic gmin stepping, true gmin stepping and source stepping all failed, with singular-matrix warnings on controller nodes. It passed in the first CI run (0.393 mA), before the weak pull-up went into the tail bias. Reltol 2e-3 does not bring it back, and 1 GOhm node shunts with source stepping alone do not either. The marches converge only with 30 MOhm shunts, which would add tens of microamperes to a supply current, so supply_current stands in signoff/pending until the bias loop's operating point is made robust in the circuit.
+In the last CI run idd_read at tt gave no value: dynamic gmin stepping, true gmin stepping and source stepping all failed, with singular-matrix warnings on controller nodes. It passed in the first CI run (0.393 mA), before the weak pull-up went into the tail bias. Reltol 2e-3 does not bring it back, and 1 GOhm node shunts with source stepping alone do not either. The marches converge only with 30 MOhm shunts, which would add tens of microamperes to a supply current, so supply_current stood in signoff/pending until the bias was redesigned (below).
+
+## Tail bias redesigned for one operating point
+
+The two-stage bias loop had about 14 high-impedance nodes a column, a zero-current state held off by a start-up that let go early, and a latched state below the error amplifier's input range. The macro benches reached an operating point only with node shunts, and idd_read not at all. It was replaced by a dVbe cell whose collectors sit on PMOS diodes, with a quarter of I1 and a quarter of I2 compared at one error node x, a PMOS and NMOS diode stage that drives the bias line at low impedance, and a start-up that senses a copy of I2. Without shunts idd_read at tt then gave 0.311 mA (bias as in attempt 2 below, `signoff sim ... idd_read --corner tt`) and march_fast at tt read 0 wrong bits of its 384 with access_ns 1.441 ns (same bias, step cap 0.25 ns).
+
+| Attempt | Change | Result (schematic, `signoff sim`) |
+|---|---|---|
+| 1 | Error current of the two collectors at a PMOS-mirror node, PMOS common-source stage and NMOS diode on the bias line | Loop gain 47 dB and a second pole near 10 MHz, phase margin below 0 at every corner with 96 fF. About 1.5 pF would have been needed. |
+| 2 | Bias line as the one high-impedance node: a quarter of I2 sourced, a quarter of I1 sunk through an NMOS mirror, 100 fF reservoir | Phase margin 71 to 83 deg and start-up 30 to 62 ns, but in the offset bench at ss_cold every SAE edge took the tail gate's charge from the line, and the line fell by 20 mV a cycle in low-power mode, from 0.70 V to 0.62 V over seven reads. The loop could return only a few percent of the branch current. |
+| 3 | Attempt 2's error node moved to x with 100 fF to VDD, a PMOS and NMOS diode stage driving the bias line, 40 fF reservoir | Phase margin 72 to 94 deg (bias_loop), start-up and mode changes settle in 86 ns at worst (sf_hot, bias_startup). The line recovers from each kick within about 5 ns. |
+
+Attempt 3 is in the design.
+
+## Start-up stuck below threshold
+
+The first start-up of the new bias sensed the bias line with an inverter and lifted it through an NMOS follower. At tt the circuit stopped at 0.30 V, where the inverter's output sat at 0.30 V as well and the follower had no gate drive, while the loop current was a few nA. A voltage threshold on the bias line also has little room at ff_hot in low-power mode, where the working line sits at 0.50 V. The start-up now compares a copy of I2 with a 0.1 uA pull-up and pulls the error node down until I2 reaches about 0.3 uA, in both settings.
+
+## Error mirrors too small for the offset
+
+With 0.15/2 um NMOS and 2/1 um PMOS copies, sample 13 at ss_cold ran I1 at 3.5 uA against I2 at 4.6 uA, and the pair's gain in that sample fell to 2.0 in fast mode and 1.4 in low-power mode. The offset bench's bisection ran to its end there. Copies of four times the area (0.6/8 um NMOS) cut the phase margin to 46 deg at ff_hot and stretched start-up to 313 ns, so the NMOS mirror is now 0.3/4 um, twice the first area.
+
+## Offset bench stopped on timestep failures
+
+Without node shunts the offset bench at ss_cold stopped with 'timestep too small' in 3 of 30 samples (on the replica npn13G2, the output latch and a pair unit, at different times), with gear and reltol 1e-4. Without KLU, with gmin at 1e-11 or with abstol 1e-10 and vntol 1e-5 the same sample ran to the end. The bench now sets abstol 1e-10 and vntol 1e-5, as the marches do, and no ss_cold sample stopped in the next run.
