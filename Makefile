@@ -3,10 +3,12 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(PYTHON)
+COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim tables test signoff march clean
+.PHONY: all netlist array stim layout rules tables test signoff march clean
 
-all: netlist array stim
+all: netlist array stim layout
 
 # controller netlist, kit cells
 netlist: build/ctrl/kudsa13_ctrl.sp
@@ -24,6 +26,16 @@ array:
 stim:
 	$(PYTHON) -m kudsa13.march benches/stim
 
+# drawn sense column; the kit's PCells run in the klayout package
+layout: build/gds/sense_column.gds
+
+build/gds/sense_column.gds: scripts/layout/sense_column.py scripts/layout/pcells.py $(COLUMN)
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/layout/sense_column.py
+
+# latch-up and wide-metal rules of the column
+rules: layout
+	$(PYTHON) scripts/layout/check_rules.py build/gds/sense_column.gds
+
 # sizing tables
 tables:
 	mkdir -p build/tables
@@ -34,12 +46,15 @@ tables:
 # unit tests and the whole sign-off
 test: all tables
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) scripts/layout/check_rules.py build/gds/sense_column.gds
 	$(SIGNOFF) run signoff/kudsa13.toml
+	$(SIGNOFF) run signoff/sense_column.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 signoff: all
 	$(SIGNOFF) run signoff/kudsa13.toml
+	$(SIGNOFF) run signoff/sense_column.toml
 
 # the march at typical
 march: all

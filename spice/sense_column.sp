@@ -13,10 +13,6 @@ xpredl dl dlb pre_b vdd precharge
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb sel0 sel1 sel2 sel3 vdd vss column_mux
 xwrite dl dlb din wden vdd vss write_driver
 
-* estimate: 25 um of data line at 0.2 fF/um
-cdl dl vss 5f
-cdlb dlb vss 5f
-
 * sensing
 xbias speed stby bias vdd vss tail_bias
 xsense dl dlb sae speed bias out outb vdd vss sense_amp

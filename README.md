@@ -22,7 +22,7 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), with the estimated wire loads marked in the SPICE. Unless noted, the run is the last whole `signoff run signoff/kudsa13.toml` of CI on a clean clone. That run ended SIGNOFF FAIL because split and supply_current were not yet listed; both are now in `signoff/pending`, with every other row that fails.
+Every figure below comes from the schematic netlists (the drawn sense column, under Sense column layout, is not yet used by the macro benches), with the estimated wire loads marked in the SPICE. Unless noted, the run is the last whole `signoff run signoff/kudsa13.toml` of CI on a clean clone. That run ended SIGNOFF FAIL because split and supply_current were not yet listed; both are now in `signoff/pending`, with every other row that fails.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -51,11 +51,11 @@ March timing in fast mode (march_fast, schematic), from CLK at 50 %:
 | sf_hot | 0.172 | 0.463 | 1.027 | 1.784 |
 | fs_cold | 0.115 | 0.294 | 0.613 | 1.175 |
 
-The sense enable fires late against the plan, so the data-line split at SAE is 240 to 490 mV rather than about 80 mV. The model, the logic bench, the flow, the drawn column and the datasheet are not built yet.
+The sense enable fires late against the plan, so the data-line split at SAE is 240 to 490 mV rather than about 80 mV. The model, the logic bench, the flow and the datasheet are not built yet.
 
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, GNU make, Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, GNU make, Python 3, a Python with KLayout's `klayout` module for the kit's PCells (named by `$PYTHON_EXE` or `KLAYOUT_PYTHON`) and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the march at typical, which builds the controller netlist, the array and the stimuli and prints bit_errors, bits_checked, access_ns and the path times:
 
@@ -103,11 +103,41 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | standby | macro, clock stopped, STBY high | istby_ua | 1 min |
 | bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | 1 s |
 | bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | 15 s |
+| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | 7 to 9 s |
 | ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | |
 | column_rw | one column group with the array, outside sign-off | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | |
 
 The times are wall-clock times of single-threaded runs taken from the CI run on 8 cores, where every core was busy. The whole sign-off took 321 CPU-minutes and 44 minutes on 8 cores, over the budget of 200 CPU-minutes. The step cap of 0.25 ns that the reading benches need (doc/failures.md) costs most of the difference. The march benches set `minutes` to 30 and 60.
+
+## Sense column layout
+
+One sense column is drawn by `scripts/layout/sense_column.py` with gdstk. It reads the column's SPICE files (spice/sense_column.sp and its leaves), so every device size comes from the schematic, and `make layout` after a size change redraws the column and writes build/gds/sense_column.gds. The kit's PCells (MOS devices, rppd, rhigh, cmim, taps and via stacks) are drawn one at a time by `scripts/layout/pcells.py` in KLayout's Python, which the Makefile takes from `KLAYOUT_PYTHON` (by default `$PYTHON_EXE`). The npn13G2 units are the kit's cell from sg13g2_pr.gds, because the KLayout deck accepts it.
+
+The column has two device rows around one routing channel. NMOS devices, the pair, the resistors, the MIM capacitors and the bias npn13G2 devices sit below the channel, and the PMOS devices in one NWell above it. Every terminal is led on its own strap into the channel, Metal2 from below and Metal4 from above, onto one Metal3 track for each net. The ports are labelled on their Metal3 tracks. Substrate and well ties are placed at most 12 um apart along each row. The stages along the column (mux, pair with the precharges and write driver, loads, tail, latch clock, latch, output latch, bias) are listed in `STAGES` at the top of the script, and a device that the schematic adds is drawn in its block's stage without further edits.
+
+The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way.
+
+Build and check the column as follows:
+
+    make layout
+    make rules
+    signoff run -j 2 signoff/sense_column.toml
+
+`make rules` runs `scripts/layout/check_rules.py`, which measures the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules on the GDS. signoff/sense_column.toml is the column's configuration of kind analog, with the tt, ss_cold and ff_hot corners of the macro and one row on the column alone, SAE to Q (column_sae_q) against 0.65 ns.
+
+| Check | Result |
+|---|---|
+| KLayout DRC (signoff) | no violation |
+| LVS (signoff extract) | circuits match uniquely; the signoff LVS check fails because the schematic holds the ideal capacitors cdl and cdlb |
+| Size | 268.9 x 59.1 um (15,899 um2) |
+| Extracted wiring capacitance | 662 fF |
+| LU.b (own script) | farthest N+ point 11.8 um from a tie |
+| Wide-metal spacing (own script) | no violation on Metal1 to Metal5, no TopMetal2 |
+| SAE to Q, schematic | 0.63 ns at tt, 1.07 ns at ss_cold, 0.41 ns at ff_hot |
+| SAE to Q, extracted | 1.83 ns at tt, 3.19 ns at ss_cold, 1.18 ns at ff_hot |
+
+The extracted column reads correctly at every corner but is about three times slower than the schematic. The latch clock arrives 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net. Each SAE pulse also charges the tail gate (6 fF of wiring against about 2 fF of gates on the schematic) from the bias line, which falls by 0.09 V during each read against 0.05 V on the schematic, so the collectors split more slowly. Both are listed in `signoff/pending`.
 
 ## Files
 
@@ -116,7 +146,8 @@ The times are wall-clock times of single-threaded runs taken from the CI run on 
 | spice/ | one subcircuit a file; spice/array.sp is typed out by spice/make_array.py |
 | rtl/ | controller and SAE delay chain in SystemVerilog |
 | scripts/ | synthesis script, netlist to SPICE, sizing tables |
+| scripts/layout/ | sense column layout, kit PCells, latch-up and wide-metal rule script |
 | benches/ | ngspice decks; benches/stim/ is written by python/kudsa13/march.py |
 | python/kudsa13/ | stimuli and measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, failures, sizing plots |
+| doc/ | design review table, failures, sizing plots, a picture of the drawn sense column |
