@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON)
 COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim layout rules tables test signoff march clean
+.PHONY: all netlist array stim layout rules tables test signoff march crossings clean
 
 all: netlist array stim layout
 
@@ -59,6 +59,10 @@ signoff: all
 # the march at typical
 march: all
 	$(SIGNOFF) sim signoff/kudsa13.toml march_fast --corner tt
+
+# block benches at the corner crossings, outside CI
+crossings:
+	$(PYTHON) scripts/crossings/run_crossings.py
 
 clean:
 	rm -rf build

@@ -87,3 +87,55 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
      - Risks split and access after the flow.
      - Not built yet. The controller SPICE is to be generated from the routed netlist with its wire loads.
      - ``routed_controller`` in ``signoff/pending``.
+
+The first whole macro was reviewed after it landed, from CI runs, its netlists and short probes at tt. Rows 16 to 23 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - idd_read and idd_lp reached no operating point at tt, the offset bench lost 12 of 150 runs and split 2 of 15, and the benches leaned on 30 MOhm node shunts. The two-stage bias loop had about 14 high-impedance nodes a column and a zero-current state.
+     - Blocks supply_current and every mismatch row.
+     - The tail bias was redesigned: a dVbe cell on PMOS collector diodes, one error node that compares a quarter of each branch current, a diode stage that drives the bias line at low impedance, and a start-up that senses a copy of I2. No bench sets rshunt or skips gmin stepping. The attempts are in ``doc/failures.md``.
+     - ``bias_loop`` and ``bias_startup`` at every corner; idd_read at tt; split at every corner with its samples; offset at every corner with 30 samples.
+   * - 17
+     - Reads depend on the time step, and low-power reads fail at every corner. idd_lp at tt with the new bias still read its first word inverted: the StrongARM latch's input devices sit near VDD with 1 V of gate drive, pa and pb collapse together within 0.1 ns of the latch clock, and the decision is left to the cross-coupled pair.
+     - Blocks march_lp, access_lp and the step cap in every reading bench.
+     - See the status in ``signoff/pending`` (march_lp).
+     - ``march_lp`` and ``idd_lp`` at every corner.
+   * - 18
+     - SAE follows the word line by 0.43 ns at tt and 0.57 ns at ss_cold, so the split at SAE is 240 to 630 mV against the 40 mV needed, and access_fast has an 11 % margin at ss_cold.
+     - Risks access_fast_stretch.
+     - Not changed yet. The split bench reads 238 mV at ss_cold and 514 mV at ff_hot at worst with the new bias.
+     - ``split`` and the path times of ``march_fast``.
+   * - 19
+     - The offset is a static term, and the pair's gain spreads with the tail current.
+     - Blocks offset_fast and offset_lp.
+     - Not fixed. A budget run at tt with mismatch on one group at a time (30 samples each) gave a sigma of 0.14 mV fast and 0.56 mV low-power for the pair alone, 0.43 and 0.24 mV for the loads, 0.12 and 0.18 mV for the bias and tail, and 6.0 and 4.3 mV for the sense latch alone, so the latch dominates. With the pair's own imbalance of 1 to 3 mV the threshold did not move, so the decision is not taken from the pair's split. In one such sample the collectors stood 35 mV apart the wrong way for a 2 mV input when the latch clock rose.
+     - ``offset`` at every corner, 30 samples, with gain printed.
+   * - 20
+     - A SPEED or STBY change switches the loads at once and the bias over tens of ns, while the controller allows an access one cycle later.
+     - Risks the first read after a mode change.
+     - Not fixed. The README rule stands, and bias_startup shows the bias within 5 % 86 ns after a change at worst.
+     - ``standby_after_read`` in ``signoff/pending``.
+   * - 21
+     - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
+     - Risks CI on a small machine.
+     - The node shunts and source stepping are gone. The step cap is not yet raised. CPU times in the README are user times of single-corner runs.
+     - The README's table of CPU times.
+   * - 22
+     - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.
+     - Blocks standby_current.
+     - See ``signoff/pending`` (standby_current).
+     - ``standby`` at ff_hot.
+   * - 23
+     - The tails conduct for the whole high phase, so in low-power mode each tail runs for 20 ns a read.
+     - Risks supply_current_lp_stretch.
+     - Not changed yet.
+     - ``idd_lp`` at tt.

@@ -139,6 +139,21 @@ Build and check the column as follows:
 
 The extracted column reads correctly at every corner but is about three times slower than the schematic. The latch clock arrives 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net. Each SAE pulse also charges the tail gate (6 fF of wiring against about 2 fF of gates on the schematic) from the bias line, which falls by 0.09 V during each read against 0.05 V on the schematic, so the collectors split more slowly. Both are listed in `signoff/pending`.
 
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project, with the build that the patch needs, and the check named in its [[fault]] entry must then fail.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 400 um long instead of 40 um | spec:bias_startup, 709 ns at sf_hot against 100 ns |
+| open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, five npn13g2 groups in the layout against four |
+
+The circuit fault reruns bias_startup at the five corners (about 36 s on 2 cores). The layout fault redraws the column and reruns LVS in about 2 s.
+
+## Corner crossings
+
+`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures and the open miss.
+
 ## Files
 
 | Path | Content |
@@ -147,7 +162,9 @@ The extracted column reads correctly at every corner but is about three times sl
 | rtl/ | controller and SAE delay chain in SystemVerilog |
 | scripts/ | synthesis script, netlist to SPICE, sizing tables |
 | scripts/layout/ | sense column layout, kit PCells, latch-up and wide-metal rule script |
+| scripts/crossings/ | configuration and script of the corner crossings |
 | benches/ | ngspice decks; benches/stim/ is written by python/kudsa13/march.py |
 | python/kudsa13/ | stimuli and measurements |
+| tests/faults/ | planted faults, one patch each |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, failures, sizing plots, a picture of the drawn sense column |
+| doc/ | design review table, failures, corner crossings, sizing plots, a picture of the drawn sense column |
