@@ -46,10 +46,15 @@ xmd bias bias vss vss sg13_lv_nmos w=0.3u l=1u
 * With no current the error copies are both zero, so the zero state would
 * hold without it. A copy of I2 against a 0.1 uA pull-up decides, because a
 * voltage threshold on the bias line has no room at ff_hot in low-power mode.
-xmsc sb stby vdd vdd sg13_lv_pmos w=0.15u l=40u
+* Standby holds sb high and opens the pull-down's foot, so the start-up acts
+* at once on release. The pull-up's gate is tied low, because switching it
+* with STBY kicked sb to -0.8 V through its gate and delayed the start by
+* 60 ns at ss, 85 C, 1.08 V.
+xmsc sb vss vdd vdd sg13_lv_pmos w=0.15u l=40u
 xmsn sb n2 vss vss sg13_lv_nmos w=0.6u l=4u
-xmsl sb stby vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmsp x sb vss vss sg13_lv_nmos w=0.15u l=1u
+xmsl sb stby_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmsp x sb foot vss sg13_lv_nmos w=0.15u l=1u
+xmsf foot stby_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * standby
 * Grounding the bias line and lifting x stops every branch.
