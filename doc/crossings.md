@@ -19,7 +19,7 @@ Run the crossings as follows:
 
 The target runs `scripts/crossings/run_crossings.py`, which calls `signoff sim` on `scripts/crossings/crossings.toml` for bias_loop, bias_startup and offset (with `--samples 0`) on 2 cores, prints each bench's figures at each crossing, and exits with 1 if a bench misses a row or gives no value. The configuration holds the four crossings, the three benches and the specification's rows bias_stability and bias_startup. It lies outside `signoff/`, so CI does not run it, and `make test` does not call it. The runs are left in `build/crossings/`.
 
-The run recorded here took 61 s and 113 CPU-seconds.
+The run recorded here was made at commit c5f0579 and took 47 s on 2 cores.
 
 ## Results
 
@@ -36,10 +36,10 @@ bias_startup times the tail current of four columns to within 5 % of its final v
 
 | Crossing | Supply ramp (ns) | Standby release (ns) | Fast to low-power (ns) | Low-power to fast (ns) |
 |---|---|---|---|---|
-| ss_hot_low | 83.50 | **101.29** | 66.13 | 57.83 |
-| ff_hot_low | 59.50 | 62.59 | 51.83 | 43.40 |
-| ff_hot_passives_wcs | 48.98 | 52.38 | 58.24 | 49.56 |
-| ss_cold_passives_bcs | 59.07 | 60.78 | 58.81 | 56.31 |
+| ss_hot_low | 85.50 | 45.58 | 66.13 | 57.83 |
+| ff_hot_low | 59.50 | 24.91 | 51.83 | 43.40 |
+| ff_hot_passives_wcs | 49.17 | 35.44 | 58.24 | 49.56 |
+| ss_cold_passives_bcs | 58.76 | 43.72 | 58.80 | 56.31 |
 
 offset runs the sense slice with a ramp on the data lines. Without mismatch the offset only shows that the latch decides and that the ramp search works, so no row judges it here. The gain is that of the pair and its loads.
 
@@ -52,6 +52,6 @@ offset runs the sense slice with a ramp on the data lines. Without mismatch the 
 
 ## Open
 
-bias_startup misses its row at ss_hot_low. The tail current settles 101.29 ns after the standby release, against 100 ns. At the sign-off corners the same bench is slowest at sf_hot, 85.5 ns. The miss is not mended yet and stands in `signoff/pending` as corner_crossings. Every other figure holds at every crossing.
+The first run of the crossings, at commit 3716179, found bias_startup missing its row at ss_hot_low, 101.29 ns after the standby release. The start-up's pull-up was switched by STBY, and its falling gate kicked the start-up node to -0.8 V, which delayed the start by 60 ns. The start-up is now held ready in standby (doc/failures.md), and every figure above holds at every crossing.
 
 The crossings were not run on the drawn column (column_sae_q), on the macro benches, or with mismatch.

@@ -101,3 +101,7 @@ With 0.15/2 um NMOS and 2/1 um PMOS copies, sample 13 at ss_cold ran I1 at 3.5 u
 ## Offset bench stopped on timestep failures
 
 Without node shunts the offset bench at ss_cold stopped with 'timestep too small' in 3 of 30 samples (on the replica npn13G2, the output latch and a pair unit, at different times), with gear and reltol 1e-4. Without KLU, with gmin at 1e-11 or with abstol 1e-10 and vntol 1e-5 the same sample ran to the end. The bench now sets abstol 1e-10 and vntol 1e-5, as the marches do, and no ss_cold sample stopped in the next run.
+
+## Standby release slow at ss, 85 C, 1.08 V
+
+At the crossing of slow transistors with the hot end at the low supply, the tail current settled 101.3 ns after STBY fell, against 100 ns (`make crossings`). The start-up's 40 um pull-up had its gate on STBY, so the falling STBY kicked the start-up node sb to -0.8 V through that gate, and the pull-up then took 60 ns to bring sb back before the start-up acted. Standby now holds sb high through a PMOS and opens the foot of the start-up pull-down instead, and the pull-up's gate is tied low. The release then settles in 45.6 ns at that crossing and the slowest event there is the supply ramp at 85.5 ns.
