@@ -37,3 +37,39 @@ def test_march_touches_each_row_once_and_each_select_four_times():
     writes = [address for operation, address, data in cycles[:16]]
     assert sorted(address >> 2 for address in writes) == list(range(16))
     assert [sum(1 for address in writes if address & 3 == select) for select in range(4)] == [4, 4, 4, 4]
+
+
+def level_at(points, moment):
+    level = points[0][1]
+    for time, value in points:
+        if time <= moment:
+            level = value
+    return level
+
+
+def test_setup_hold_inputs_are_valid_only_in_their_window():
+    bench = next(bench for bench in march.benches() if bench.name == "setup_hold")
+    levels = bench.levels()
+    for pin in ["ce", "we", "a0", "a5", "d0", "d3"]:
+        points = bench.pwl(pin)
+        for index in range(1, len(levels)):
+            edge = bench.first_edge + index * bench.period
+            want = levels[index][pin]
+            assert level_at(points, edge - march.SETUP_LIMIT_NS + 0.1) == want
+            assert level_at(points, edge + march.HOLD_LIMIT_NS - 0.01) == want
+            assert level_at(points, edge - march.SETUP_LIMIT_NS - 0.1) == 1 - want
+            assert level_at(points, edge + march.HOLD_LIMIT_NS + 0.1) == 1 - levels[index + 1][pin] \
+                if index + 1 < len(levels) else True
+
+
+def test_mode_changes_follow_a_read_and_precede_the_next_by_the_settling_time():
+    bench = next(bench for bench in march.benches() if bench.name == "mode_change")
+    reads = [index for index, cycle in enumerate(bench.cycles) if cycle[0] == "R"]
+    for index, pin, level in bench.changes:
+        moment = bench.first_edge + (index + 0.5) * bench.period
+        assert level_at(bench.pwl(pin), moment + 0.1) == level
+        assert bench.cycles[index][0] == "N"
+        if (pin, level) != ("stby", 0):
+            assert index - 1 in reads
+        following = min(read for read in reads if read > index)
+        assert bench.first_edge + following * bench.period - moment >= 100.0

@@ -8,6 +8,8 @@ from pathlib import Path
 ROWS, COLUMNS, BITS = 16, 16, 4
 SEED = 13
 HOLD_NS = 0.3
+SETUP_LIMIT_NS = 1.0
+HOLD_LIMIT_NS = 0.2
 EDGE_NS = 0.05
 SPEED_CHANGE_NS = 1.0
 BIAS_SETTLE_NS = 119.0
@@ -88,6 +90,28 @@ def read_cycles(count, seed=SEED):
     return cycles
 
 
+def window_cycles():
+    """Eight writes and their reads, for inputs held only for setup and hold."""
+    start, words = march_words()
+    writes = [("W", address_of(row, row % 4), words[row]) for row in range(8)]
+    reads = [("R", address_of(row, row % 4), words[row]) for row in range(8)]
+    return start, writes + reads
+
+
+def mode_cycles(seed=SEED):
+    """Reads around a standby entry and exit and both SPEED changes."""
+    cells = preset_cells(seed)
+    reads = {}
+    for row in range(4):
+        select = row % 4
+        data = sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+        reads[row] = ("R", address_of(row, select), data)
+    idle = ("N", 0, 0)
+    cycles = [reads[0]] + [idle] * 6 + [reads[1]] + [idle] * 4 + [reads[2]] + [idle] * 4 + [reads[3]]
+    changes = [(1, "stby", 1), (3, "stby", 0), (8, "speed", 0), (13, "speed", 1)]
+    return cycles, changes
+
+
 def expected(cycles, start, seed=SEED):
     """Expected Q after each read, and every cell's contents at the end."""
     cells = preset_cells(seed)
@@ -109,8 +133,11 @@ def expected(cycles, start, seed=SEED):
 
 
 class Bench:
-    def __init__(self, name, period_ns, speed, cycles, start_q=0, stby=0, stop_clock=False, tail_ns=0.0):
+    def __init__(self, name, period_ns, speed, cycles, start_q=0, stby=0, stop_clock=False, tail_ns=0.0,
+                 changes=(), window=False):
         self.name = name
+        self.changes = changes
+        self.window = window
         self.period = period_ns
         self.speed = speed
         self.cycles = cycles
@@ -160,9 +187,25 @@ class Bench:
             if first != points[-1][1]:
                 moment = release + self.period / 4
                 points += [(moment, points[-1][1]), (moment + EDGE_NS, first)]
+        # Change a mode pin at the falling edge of its cycle, the earliest moment
+        # the rules allow after the access before it.
+        for index, name, level in self.changes:
+            if name == pin:
+                moment = self.first_edge + (index + 0.5) * self.period
+                points += [(moment, 1 - level), (moment + EDGE_NS, level)]
+        # Drive the opposite level from the stated hold until the stated setup
+        # before each edge, so every command, address and data pin is valid
+        # only for exactly the window that the datasheet asks for.
+        if self.window and pin not in ("rst_n", "speed", "stby"):
+            for index in range(1, len(levels)):
+                before, after = levels[index - 1][pin], levels[index][pin]
+                leave = self.first_edge + (index - 1) * self.period + HOLD_LIMIT_NS
+                arrive = self.first_edge + index * self.period - SETUP_LIMIT_NS
+                points += [(leave, before), (leave + EDGE_NS, 1 - after),
+                           (arrive, 1 - after), (arrive + EDGE_NS, after)]
         for index in range(1, len(levels)):
             before, after = levels[index - 1][pin], levels[index][pin]
-            if before == after:
+            if before == after or (self.window and pin not in ("rst_n", "speed", "stby")):
                 continue
             moment = self.first_edge + (index - 1) * self.period + HOLD_NS
             points += [(moment, before), (moment + EDGE_NS, after)]
@@ -252,6 +295,8 @@ def cell_saves():
 
 def benches():
     start, cycles = march_cycles()
+    mode = mode_cycles()
+    window = window_cycles()
     return [
         Bench("march_fast", 10.0, 1, cycles, start_q=start),
         Bench("march_lp", 40.0, 0, cycles, start_q=start),
@@ -259,6 +304,8 @@ def benches():
         Bench("idd_read", 10.0, 1, read_cycles(10), start_q=0),
         Bench("idd_lp", 40.0, 0, read_cycles(6), start_q=0),
         Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0),
+        Bench("mode_change", 40.0, 1, mode[0], start_q=0, changes=mode[1]),
+        Bench("setup_hold", 10.0, 1, window[1], start_q=window[0], window=True),
     ]
 
 
