@@ -70,13 +70,13 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
    * - 12
      - An address that meets only the latch's own setup can arrive after wlen and open the previous row briefly.
      - Risks split and writes.
-     - The README states 1.0 ns of setup and 0.2 ns of hold on every input, from the controller timing bench (0.8 ns from A to the column select at ss_cold, and a wrong word line below 0.24 ns of setup). The macro benches do not yet drive their inputs at those limits.
-     - ``input_setup_hold`` in ``signoff/pending``.
+     - The README states 1.0 ns of setup and 0.2 ns of hold on every input, from the controller timing bench (0.8 ns from A to the column select at ss_cold, and a wrong word line below 0.24 ns of setup).
+     - ``setup_hold`` bench, row setup_hold_reads at ss_cold and fs_cold: every command, address and data pin takes the opposite level outside the window, through eight writes and their reads. 0 bit errors of 288 at both corners (schematic, ``signoff sim``).
    * - 13
      - STBY raised together with CE low right after a read powers the bias down before SAE of that read.
      - Risks Q on the last read before standby.
-     - The README allows STBY and SPEED to change only after a rising edge has captured CE low and the previous access has ended. No bench runs a read followed by the earliest permitted standby entry yet.
-     - ``standby_after_read`` in ``signoff/pending``.
+     - The README allows STBY and SPEED to change only after a rising edge has captured CE low and the previous access has ended.
+     - ``mode_change`` bench, row mode_change_reads at sf_hot: a read, STBY raised and released at the earliest falling edges, a read 140 ns later, SPEED lowered and raised the same way, each followed by a read. 0 bit errors of 272 (schematic, ``signoff sim``).
    * - 14
      - Rows stated on the extracted column were measured on schematics, so 15 fF of layout on the data line would take the split from 45 to 34 mV unseen.
      - Risks access, offset and split.
@@ -122,8 +122,8 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 20
      - A SPEED or STBY change switches the loads at once and the bias over tens of ns, while the controller allows an access one cycle later.
      - Risks the first read after a mode change.
-     - Not fixed. The README rule stands, and bias_startup shows the bias within 5 % 86 ns after a change at worst.
-     - ``standby_after_read`` in ``signoff/pending``.
+     - The controller is unchanged, and the rule is shown by a bench instead: STBY and SPEED change only at the falling edge of the cycle after an access, and the first access waits 100 ns. bias_startup settles within 79 ns after every change at every corner and within 86 ns at the crossings.
+     - ``mode_change`` bench (row mode_change_reads) and ``bias_startup``.
    * - 21
      - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
      - Risks CI on a small machine.
