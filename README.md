@@ -84,9 +84,9 @@ Run the tests (the sizing tables, pytest, the whole sign-off and the pending lis
 
 ## Using the macro
 
-The input latches are transparent while CLK is low and hold from the rising edge until a delayed copy of the falling edge, so the row and column are decoded before CLK rises. The address must therefore be stable long enough before the rising edge for the latch and the decode to settle. The controller timing bench measured 0.8 ns from A to the column select at ss_cold, and a sweep there opened the wrong word line below 0.24 ns of setup, so allow 1.0 ns of setup and 0.2 ns of hold on every input. The macro benches change their inputs 0.3 ns after the rising edge and do not yet test these limits.
+The input latches are transparent while CLK is low and hold from the rising edge until a delayed copy of the falling edge, so the row and column are decoded before CLK rises. The address must therefore be stable long enough before the rising edge for the latch and the decode to settle. The controller timing bench measured 0.8 ns from A to the column select at ss_cold, and a sweep there opened the wrong word line below 0.24 ns of setup, so allow 1.0 ns of setup and 0.2 ns of hold on every input. The setup_hold bench drives every command, address and data pin to the opposite level outside that window through eight writes and their reads, at ss_cold and fs_cold.
 
-SPEED and STBY must change only after a rising edge has captured CE low and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. The first access after a change must wait for the bias to settle (bias_startup, 100 ns). No bench yet runs a read followed by the earliest permitted standby entry.
+SPEED and STBY must change only after a rising edge has captured CE low and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. The first access after a change must wait for the bias to settle (bias_startup, 100 ns). The mode_change bench reads, raises and releases STBY, lowers and raises SPEED, each at the earliest falling edge allowed, and reads 140 ns after each change, at sf_hot.
 
 ## Benches
 
