@@ -105,3 +105,15 @@ Without node shunts the offset bench at ss_cold stopped with 'timestep too small
 ## Standby release slow at ss, 85 C, 1.08 V
 
 At the crossing of slow transistors with the hot end at the low supply, the tail current settled 101.3 ns after STBY fell, against 100 ns (`make crossings`). The start-up's 40 um pull-up had its gate on STBY, so the falling STBY kicked the start-up node sb to -0.8 V through that gate, and the pull-up then took 60 ns to bring sb back before the start-up acted. Standby now holds sb high through a PMOS and opens the foot of the start-up pull-down instead, and the pull-up's gate is tied low. The release then settles in 45.6 ns at that crossing and the slowest event there is the supply ramp at 85.5 ns.
+
+## Sense latch decided inside one solver step (low-power reads)
+
+idd_lp at tt printed at 0.5 ns read 12 of its 24 bits wrong, and the first two reads came back inverted, although the data lines were 1.1 V apart at SAE and the collectors 170 to 190 mV apart with the right sign when the latch clock rose. The StrongARM latch regenerates with a time constant of about 25 ps, while ngspice stepped 0.10 to 0.14 ns across the latch clock. In one step ns, pa and pb collapsed together and out and outb landed at the latch's balance point near 0.7 V. A backward-difference step much longer than the regeneration time constant damps or flips the growing mode, so the latch left on either side or stayed undecided, which matches the reads of Q = 0000 at sf_hot and fs_cold in the first CI run. SAE timing, the SPEED change and the output latch's reset were all clean in the same waveforms.
+
+| Attempt | Change | Result (schematic, tt) |
+|---|---|---|
+| 1 | Latch clock device 0.3/0.26 um instead of 3/0.13 um, so the input pair steers the current for about 0.3 ns before regeneration | idd_lp 24 of 24 bits right at 0.5 ns (0.0863 mA); march_fast 0 errors at 0.5 ns and at a 50 ps cap (access 1.382 and 1.401 ns, 1.4 % apart), on the first redesigned bias. march_lp stopped at 1.32 us with 'timestep too small' at 0.5 ns and read 18 wrong bits at 1 ns. With the present bias, march_fast at 0.5 ns stopped at 501 ns and march_lp at 803 ns, both on a pair npn13G2. |
+| 2 | 20 to 36 fF of MIM on the collectors, in a one-column bench with ten decisions | 2 to 9 wrong decisions in low-power mode at caps of 0.3 to 1 ns; the original latch gave 9, 0, 3 and 1 and attempt 1 gave 3, 5, 4 and 4 |
+| 3 | A static two-stage comparator, whose output has one value for given collectors, setting the output latch | 0 wrong decisions at every cap in both modes in the one-column bench, but the macro's operating point failed in every stepping method, on stacks of devices that are all off at the start. It is not in the design, and it would replace the cross-coupled latch of the sense amplifier, which needs its own review. |
+
+None of the three is in the design. The reading benches keep their 0.25 ns step cap, and march_lp stands in signoff/pending.
