@@ -22,40 +22,47 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-Every figure below comes from the schematic netlists (the drawn sense column, under Sense column layout, is not yet used by the macro benches), with the estimated wire loads marked in the SPICE. Unless noted, the run is the last whole `signoff run signoff/kudsa13.toml` of CI on a clean clone. That run ended SIGNOFF FAIL because split and supply_current were not yet listed; both are now in `signoff/pending`, with every other row that fails.
+Every figure below comes from the schematic netlists, with the estimated wire loads marked in the SPICE, and from the full `signoff run signoff/kudsa13.toml` of commit db49f5c on a clean clone (351 CPU-minutes, 47 minutes on 8 cores), unless a row names another run. The drawn sense column (under Sense column layout) is signed off on its own and is not yet used by the macro benches. That run ended SIGNOFF FAIL only because its pending list still named split, which now passes, and not march_fast and access_fast at fs_cold, which are now listed. The later commits change documents and `signoff/pending` only.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| march_typical, bit errors | 0 | 0 of 384 bits checked | tt | met |
-| march_fast, bit errors | 0 | 0 at every corner | all five | met |
-| access_fast | 2.5 ns | 2.232 ns | ss_cold | met |
-| access_fast_stretch | 1.8 ns | 2.232 ns | ss_cold | missed (stretch) |
-| march_lp, bit errors | 0 | 60 at ff_hot, 48 at ss_cold, tt stops at 2.6 us | | not met |
-| access_lp | 5 ns | 4.81 ns at ss_cold, no value at tt | | not met |
-| split | 40 mV | 241.1 mV where runs finish; 3 of 15 runs stop | ss_cold | not met |
-| offset_fast, sigma | 4 mV | 5.0 to 6.6 mV (reltol 2e-3 run, 28 to 30 samples) | ff_hot | not met |
-| offset_lp, sigma | 4 mV | 4.0 to 4.7 mV (same run) | ff_hot | not met |
-| supply_current | 0.5 mA | 0.393 mA in the first CI run (reltol 2e-3, before the tail-bias pull-up); no value in the last run, whose operating point fails | tt | not met |
-| supply_current_lp_stretch | 0.1 mA | 0.149 mA (single run, step 0.25 ns) | tt | missed (stretch) |
-| standby_current | 1 uA | 1.203 uA | ff_hot | not met |
-| bias_stability | 45 deg | 53.9 deg | fs_cold | met |
-| bias_startup | 100 ns | 77.1 ns | ss_cold | met |
+| march_typical, bit errors | 0 | 0 errors, 384 bits checked | tt | met |
+| march_fast, bit errors | 0 | 0 at tt, ss_cold, ff_hot, sf_hot; the fs_cold run stops at 251 ns | fs_cold | not met |
+| access_fast | 2.5 ns | 2.227 ns | ss_cold | met where measured, no value at fs_cold |
+| access_fast_stretch | 1.8 ns | 2.227 ns | ss_cold | missed (stretch) |
+| march_lp, bit errors | 0 | 120 at ss_cold, 68 at ff_hot, 32 at sf_hot, 17 at tt; the fs_cold run stops at 802 ns | | not met |
+| access_lp | 5 ns | 20.46 ns at tt (one read settles at the falling edge) | tt | not met |
+| split | 40 mV | 267.95 mV, 958 values | ss_cold | met |
+| offset_fast, sigma | 4 mV | 7.83 mV over 25 samples | tt | not met |
+| offset_lp, sigma | 4 mV | 6.27 mV over 25 samples | ss_cold | not met |
+| supply_current | 0.5 mA | 0.394 mA | tt | met |
+| supply_current_lp_stretch | 0.1 mA | no value: 16 wrong reads | tt | missed (stretch) |
+| standby_current | 1 uA | 1.181 uA (controller 0.423, array 0.399, columns 0.231, decoder 0.128) | ff_hot | not met |
+| bias_stability | 45 deg | 71.8 deg | ff_hot | met |
+| bias_startup | 100 ns | 78.5 ns | sf_hot | met |
+| setup_hold_reads (own row) | 0 | 0 of 288 bits | ss_cold, fs_cold | met |
+| mode_change_reads (own row) | 0 | 0 of 272 bits | sf_hot | met |
+| sae_to_q (sense column, extracted) | 0.65 ns | 3.19 ns (signoff run of signoff/sense_column.toml, same commit) | ss_cold | not met |
 
-March timing in fast mode (march_fast, schematic), from CLK at 50 %:
+The model, the controller's logic bench, the flow and the datasheet are not built yet. Every unmet row stands in `signoff/pending` with its figure and attempts.
 
-| Corner | wlen (ns) | Word line (ns) | SAE (ns) | Q (ns) |
-|---|---|---|---|---|
-| tt | 0.139 | 0.364 | 0.791 | 1.437 |
-| ss_cold | 0.214 | 0.563 | 1.134 | 2.232 |
-| ff_hot | 0.103 | 0.272 | 0.640 | 1.058 |
-| sf_hot | 0.172 | 0.463 | 1.027 | 1.784 |
-| fs_cold | 0.115 | 0.294 | 0.613 | 1.175 |
+### Offset budget
 
-The sense enable fires late against the plan, so the data-line split at SAE is 240 to 490 mV rather than about 80 mV. The model, the logic bench, the flow and the datasheet are not built yet.
+A budget run at tt (30 samples, mismatch on one group at a time, schematic offset bench, commit 0175164) gave these sigmas:
+
+| Group with mismatch | Fast (mV) | Low-power (mV) |
+|---|---|---|
+| npn13G2 pair | 0.14 | 0.56 |
+| collector loads and their switches | 0.43 | 0.24 |
+| tail bias, tail and its switch | 0.12 | 0.18 |
+| sense latch | 6.00 | 4.30 |
+| all | 6.97 | 5.50 |
+
+The sense latch dominates. The pair's own imbalance of 1 to 3 mV, which shows at the collectors in a DC run, does not move the threshold, so the latch decides before the collectors carry the pair's split.
 
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, GNU make, Python 3, a Python with KLayout's `klayout` module for the kit's PCells (named by `$PYTHON_EXE` or `KLAYOUT_PYTHON`) and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, GNU make, Python 3 and the `signoff` command. The Python packages (numpy, matplotlib, pytest, gdstk and klayout, whose module draws the kit's PCells) are listed in requirements.txt. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the march at typical, which builds the controller netlist, the array and the stimuli and prints bit_errors, bits_checked, access_ns and the path times:
 
@@ -92,31 +99,35 @@ SPEED and STBY must change only after a rising edge has captured CE low and the 
 
 The benches are plain ngspice decks under `benches/`. Where a figure is measured in Python, the post step runs `python/kudsa13/measure.py`, which fails on truncated or garbled output, a march with fewer bits checked than it reads, a cell node between 10 and 90 % of VDD at the end, a ramp with no flip and a bias current that has not settled.
 
-| Bench | Circuit | Prints | CPU time of one run |
-|---|---|---|---|
-| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | about 14 min |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | 20 to 25 min |
-| split | macro, 16 reads of preset data, mismatch | split_mv for each read | about 5 min a sample |
-| offset | sense amplifier, bias and output latch, ramp on the data lines, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | about 25 s a sample |
-| idd_read | macro, reads at 100 MHz | idd_ma | about 4 min |
-| idd_lp | macro, reads at 25 MHz | idd_ma | about 5 min |
-| standby | macro, clock stopped, STBY high | istby_ua | 1 min |
-| bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | 1 s |
-| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | 15 s |
-| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | 7 to 9 s |
-| ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | |
-| column_rw | one column group with the array, outside sign-off | | |
-| array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | |
+| Bench | Circuit | Prints | Corners in sign-off | CPU time of one run |
+|---|---|---|---|---|
+| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 16.8 min |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 28.7 min |
+| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 6.0 to 6.4 min a sample |
+| offset | sense amplifier, bias and output latch, ramp on the data lines, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 16 s a sample |
+| idd_read | macro, reads at 100 MHz | idd_ma | tt | 4.0 min |
+| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 4.6 min |
+| standby | macro, clock stopped, STBY high | istby_ua and each block's share | ff_hot | 1.6 min |
+| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 6.1 to 6.3 min |
+| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 5.8 min |
+| bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | all five | under 1 s |
+| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 9 s |
+| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 7 to 9 s |
+| ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | | |
+| column_rw | one column group with the array, outside sign-off | | | |
+| array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The times are wall-clock times of single-threaded runs taken from the CI run on 8 cores, where every core was busy. The whole sign-off took 321 CPU-minutes and 44 minutes on 8 cores, over the budget of 200 CPU-minutes. The step cap of 0.25 ns that the reading benches need (doc/failures.md) costs most of the difference. The march benches set `minutes` to 30 and 60.
+The CPU times are the user times of single-threaded `signoff sim` runs at one corner (tt, or the bench's own corner), taken on the 8-core machine while other single-threaded runs shared it. Added up over the corners and samples of sign-off they come to about 390 CPU-minutes, against the budget of 200, and march_lp and split take 60 % of it. The reading benches still cap their step at 0.25 ns (doc/failures.md, the sense latch decided within one solver step). The march benches set `minutes` to 30 and 60.
 
 ## Sense column layout
 
-One sense column is drawn by `scripts/layout/sense_column.py` with gdstk. It reads the column's SPICE files (spice/sense_column.sp and its leaves), so every device size comes from the schematic, and `make layout` after a size change redraws the column and writes build/gds/sense_column.gds. The kit's PCells (MOS devices, rppd, rhigh, cmim, taps and via stacks) are drawn one at a time by `scripts/layout/pcells.py` in KLayout's Python, which the Makefile takes from `KLAYOUT_PYTHON` (by default `$PYTHON_EXE`). The npn13G2 units are the kit's cell from sg13g2_pr.gds, because the KLayout deck accepts it.
+One sense column is drawn by `scripts/layout/sense_column.py` with gdstk. It reads the column's SPICE files (spice/sense_column.sp and its leaves), so every device size comes from the schematic, and `make layout` after a size change redraws the column and writes build/gds/sense_column.gds. The kit's PCells (MOS devices, rppd, rhigh, cmim, taps and via stacks) are drawn one at a time by `scripts/layout/pcells.py` with the klayout package from PyPI, in the Python that `KLAYOUT_PYTHON` names (by default the one that runs make). The npn13G2 units are the kit's cell from sg13g2_pr.gds, because the KLayout deck accepts it.
 
 The column has two device rows around one routing channel. NMOS devices, the pair, the resistors, the MIM capacitors and the bias npn13G2 devices sit below the channel, and the PMOS devices in one NWell above it. Every terminal is led on its own strap into the channel, Metal2 from below and Metal4 from above, onto one Metal3 track for each net. The ports are labelled on their Metal3 tracks. Substrate and well ties are placed at most 12 um apart along each row. The stages along the column (mux, pair with the precharges and write driver, loads, tail, latch clock, latch, output latch, bias) are listed in `STAGES` at the top of the script, and a device that the schematic adds is drawn in its block's stage without further edits.
 
 The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way.
+
+![Drawn sense column](doc/sense_column.png)
 
 Build and check the column as follows:
 
@@ -129,7 +140,7 @@ Build and check the column as follows:
 | Check | Result |
 |---|---|
 | KLayout DRC (signoff) | no violation |
-| LVS (signoff extract) | circuits match uniquely; the signoff LVS check fails because the schematic holds the ideal capacitors cdl and cdlb |
+| LVS (signoff) | circuits match; the 5 fF data-line estimates left the schematic, since ideal capacitors fail LVS |
 | Size | 268.9 x 59.1 um (15,899 um2) |
 | Extracted wiring capacitance | 662 fF |
 | LU.b (own script) | farthest N+ point 11.8 um from a tie |
@@ -145,14 +156,14 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 400 um long instead of 40 um | spec:bias_startup, 709 ns at sf_hot against 100 ns |
+| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 400 um long instead of 40 um | spec:bias_startup, 682 ns after the supply ramp at sf_hot against 100 ns (`signoff sim` on a patched copy) |
 | open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, five npn13g2 groups in the layout against four |
 
-The circuit fault reruns bias_startup at the five corners (about 36 s on 2 cores). The layout fault redraws the column and reruns LVS in about 2 s.
+The circuit fault reruns bias_startup at the five corners (about a minute of CPU). The layout fault redraws the column and reruns LVS in about 2 s.
 
 ## Corner crossings
 
-`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures and the open miss.
+`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures. Every block bench holds its rows at every crossing.
 
 ## Files
 
