@@ -107,8 +107,8 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 17
      - Reads depend on the time step, and low-power reads fail at every corner. idd_lp at tt with the new bias still read its first word inverted: the StrongARM latch's input devices sit near VDD with 1 V of gate drive, pa and pb collapse together within 0.1 ns of the latch clock, and the decision is left to the cross-coupled pair.
      - Blocks march_lp, access_lp and the step cap in every reading bench.
-     - See the status in ``signoff/pending`` (march_lp).
-     - ``march_lp`` and ``idd_lp`` at every corner.
+     - Not fixed. Three attempts are recorded in ``doc/failures.md`` (a weak latch clock device, collector capacitance, a static comparator), none adopted. The reading benches keep their 0.25 ns step cap. In the full run of db49f5c march_lp read 17 to 120 wrong bits at four corners and stopped at fs_cold, and march_fast stopped at fs_cold at 251 ns.
+     - ``march_lp`` and ``idd_lp`` at every corner; ``march_lp`` and ``march_fast`` in ``signoff/pending``.
    * - 18
      - SAE follows the word line by 0.43 ns at tt and 0.57 ns at ss_cold, so the split at SAE is 240 to 630 mV against the 40 mV needed, and access_fast has an 11 % margin at ss_cold.
      - Risks access_fast_stretch.
@@ -127,13 +127,13 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 21
      - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
      - Risks CI on a small machine.
-     - The node shunts and source stepping are gone. The step cap is not yet raised. CPU times in the README are user times of single-corner runs.
+     - The node shunts and source stepping are gone. The step cap is not yet raised. The full run of db49f5c took 351 CPU-minutes and 47 minutes on 8 cores. CPU times in the README are user times of single-corner runs.
      - The README's table of CPU times.
    * - 22
      - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.
      - Blocks standby_current.
-     - See ``signoff/pending`` (standby_current).
-     - ``standby`` at ff_hot.
+     - Not fixed. The standby bench now prints each block's share: at ff_hot the controller takes 0.423 uA, the array 0.399, the four columns 0.231 and the decoder 0.128, 1.181 uA in all. A bitcell pull-up of L 0.4 um saves 0.067 uA but lowers the read noise margin at ff_hot from 181 to 145 mV and was not verified at every corner, so it is not adopted.
+     - ``standby`` at ff_hot; ``standby_current`` in ``signoff/pending``.
    * - 23
      - The tails conduct for the whole high phase, so in low-power mode each tail runs for 20 ns a read.
      - Risks supply_current_lp_stretch.

@@ -117,3 +117,7 @@ idd_lp at tt printed at 0.5 ns read 12 of its 24 bits wrong, and the first two r
 | 3 | A static two-stage comparator, whose output has one value for given collectors, setting the output latch | 0 wrong decisions at every cap in both modes in the one-column bench, but the macro's operating point failed in every stepping method, on stacks of devices that are all off at the start. It is not in the design, and it would replace the cross-coupled latch of the sense amplifier, which needs its own review. |
 
 None of the three is in the design. The reading benches keep their 0.25 ns step cap, and march_lp stands in signoff/pending.
+
+## Marches stop at fs_cold
+
+In the full run of db49f5c, march_fast at fs_cold stopped at 251 ns with 'timestep too small' on the latch clock inverter of one sense column, and march_lp at fs_cold at 802 ns on a controller node. The first macro stopped at the same 251 ns at fs_cold before abstol and vntol went into the march decks, and the new bias has brought it back. The cause is not found yet, and both rows stand in signoff/pending.
