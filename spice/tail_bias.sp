@@ -21,8 +21,8 @@ xms ra speed er vss sg13_lv_nmos w=10u l=0.13u ng=4
 xmr er bias vss vss sg13_lv_nmos w=0.25u l=0.13u
 
 * collector diodes
-* Wide and in weak inversion, so the collectors sit about 0.45 V below the
-* bases and neither transistor saturates.
+* Wide and in weak inversion, so the collectors sit 0.44 to 0.52 V below the
+* bases, and the replica emitter stays within 3 mV of the pair's.
 xmp1 c1 c1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmp2 c2 c2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
