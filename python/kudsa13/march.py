@@ -196,7 +196,8 @@ class Bench:
         # Drive the opposite level from the stated hold until the stated setup
         # before each edge, so every command, address and data pin is valid
         # only for exactly the window that the datasheet asks for.
-        if self.window and pin not in ("rst_n", "speed", "stby"):
+        windowed = self.window and pin not in ("rst_n", "speed", "stby")
+        if windowed:
             for index in range(1, len(levels)):
                 before, after = levels[index - 1][pin], levels[index][pin]
                 leave = self.first_edge + (index - 1) * self.period + HOLD_LIMIT_NS
@@ -205,7 +206,7 @@ class Bench:
                            (arrive, 1 - after), (arrive + EDGE_NS, after)]
         for index in range(1, len(levels)):
             before, after = levels[index - 1][pin], levels[index][pin]
-            if before == after or (self.window and pin not in ("rst_n", "speed", "stby")):
+            if before == after or windowed:
                 continue
             moment = self.first_edge + (index - 1) * self.period + HOLD_NS
             points += [(moment, before), (moment + EDGE_NS, after)]
