@@ -10,7 +10,11 @@ rspeed speed_in speed 1k
 vstby stby_in 0 0
 rstby stby_in stby 1k
 
-xbias speed stby bias vdd 0 tail_bias
+xbias speed stby bias pref vdd 0 tail_bias
+
+* sense latch tail copy on pref, as in sense_amp
+xcopy nr pref vdd vdd sg13_lv_pmos w=2u l=1u
+xcopyd nr nr 0 0 sg13_lv_nmos w=0.3u l=0.5u
 
 * replica tail copy driven from the break, same size as xmr in tail_bias
 xtail xbias.er gate 0 0 sg13_lv_nmos w=0.25u l=0.13u

@@ -12,14 +12,14 @@ vspeed speed_in 0 pwl(0 0 {tramp} {vdd} 2000n {vdd} 2000.05n 0 2800n 0 2800.05n 
 rspeed speed_in speed 1k
 
 * sense amplifiers with SAE high and their bases at the precharge level
-xbias0 speed stby bias0 vdd 0 tail_bias
-xbias1 speed stby bias1 vdd 0 tail_bias
-xbias2 speed stby bias2 vdd 0 tail_bias
-xbias3 speed stby bias3 vdd 0 tail_bias
-xsense0 vdd vdd vdd speed bias0 out0 outb0 vdd 0 sense_amp
-xsense1 vdd vdd vdd speed bias1 out1 outb1 vdd 0 sense_amp
-xsense2 vdd vdd vdd speed bias2 out2 outb2 vdd 0 sense_amp
-xsense3 vdd vdd vdd speed bias3 out3 outb3 vdd 0 sense_amp
+xbias0 speed stby bias0 pref0 vdd 0 tail_bias
+xbias1 speed stby bias1 pref1 vdd 0 tail_bias
+xbias2 speed stby bias2 pref2 vdd 0 tail_bias
+xbias3 speed stby bias3 pref3 vdd 0 tail_bias
+xsense0 vdd vdd vdd speed bias0 pref0 out0 outb0 vdd 0 sense_amp
+xsense1 vdd vdd vdd speed bias1 pref1 out1 outb1 vdd 0 sense_amp
+xsense2 vdd vdd vdd speed bias2 pref2 out2 outb2 vdd 0 sense_amp
+xsense3 vdd vdd vdd speed bias3 pref3 out3 outb3 vdd 0 sense_amp
 
 * bias line, estimate: 30 um at 0.2 fF/um
 cbias0 bias0 0 6f

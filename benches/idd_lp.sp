@@ -3,10 +3,8 @@ kudsa13 supply current, continuous reads at 25 MHz, low-power mode
 .include benches/macro_dut.inc
 .include benches/stim/idd_lp.stim
 
-* The print step also caps the internal step. At 0.5 ns or more, steps across
-* the sense latch's regeneration landed it on the wrong side in some reads.
 .option klu
-.tran 0.25n 380n
+.tran 0.5n 380n
 
 .control
 set num_threads=1

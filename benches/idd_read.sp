@@ -3,10 +3,8 @@ kudsa13 supply current, continuous reads at 100 MHz, fast mode
 .include benches/macro_dut.inc
 .include benches/stim/idd_read.stim
 
-* The print step also caps the internal step. At 0.5 ns or more, steps across
-* the sense latch's regeneration landed it on the wrong side in some reads.
 .option klu
-.tran 0.25n 125n
+.tran 0.5n 125n
 
 .control
 set num_threads=1

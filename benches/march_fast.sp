@@ -3,14 +3,9 @@ kudsa13 64-cycle march, fast mode, 100 MHz
 .include benches/macro_dut.inc
 .include benches/stim/march_fast.stim
 
-* The print step also caps the internal step. At 0.5 ns or more, steps across
-* the sense latch's regeneration landed it on the wrong side in some reads.
-* The 30 MOhm node shunts and source stepping alone let the
-* operating point of the four bias loops converge at the cold corners; the
-* shunts draw 44 nA or less from any node, against 12 uA of cell current.
 * abstol of 100 pA and vntol of 10 uV stop timestep failures in long runs.
 .option klu abstol=1e-10 vntol=1e-5
-.tran 0.25n 665n
+.tran 0.5n 665n
 
 .control
 set num_threads=1

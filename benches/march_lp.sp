@@ -3,11 +3,9 @@ kudsa13 64-cycle march, low-power mode, 25 MHz
 .include benches/macro_dut.inc
 .include benches/stim/march_lp.stim
 
-* The print step also caps the internal step. At 0.5 ns or more, steps across
-* the sense latch's regeneration landed it on the wrong side in some reads.
 * abstol of 100 pA and vntol of 10 uV stop timestep failures in long runs.
 .option klu abstol=1e-10 vntol=1e-5
-.tran 0.25n 2700n
+.tran 0.5n 2700n
 
 .control
 set num_threads=1

@@ -31,8 +31,8 @@ vsae sae_in 0 pulse(0 {vdd} {first} 50p 50p {high} {period})
 xsaebuf sae sae_in vdd 0 sg13g2_buf_1
 
 * sense slice
-xbias speed stby bias vdd 0 tail_bias
-xsense dl dlb sae speed bias out outb vdd 0 sense_amp
+xbias speed stby bias pref vdd 0 tail_bias
+xsense dl dlb sae speed bias pref out outb vdd 0 sense_amp
 xlatch out outb q vdd 0 output_latch
 
 * Q load: flip-flop D pin and wire, estimate
@@ -51,9 +51,10 @@ set wr_vecnames
 set wr_singlescale
 
 * For each mode, seven single decisions bisect +-16 mV down to 0.25 mV,
-* then a ramp of 0.4 mV a cycle over 2.4 mV around that point is written
-* for the offset measurement. The ramp is wide enough for the few tenths of a
-* mV by which earlier decisions shift the flip.
+* then a ramp of 0.4 mV a cycle over 4.8 mV around that point is written
+* for the offset measurement. The bisection sees first decisions after the
+* operating point, and in a run at tt the later decisions of the ramp flipped
+* about 1 mV away from them.
 let mode = 0
 while mode < 2
   if mode = 0
@@ -90,7 +91,7 @@ while mode < 2
     set mid = "$&mid"
     alter vdlx dc=$&half
     alter vdlmx dc=$&nhalf
-    tran 10p $sample 0 0.2n
+    tran 10p $sample 0 0.5n
     let split = v(out)-v(outb)
     let decision = 0
     meas tran decision find split at=$sample
@@ -107,15 +108,15 @@ while mode < 2
   end
 
   * Ramp through the bisected interval, one decision a cycle.
-  let start = ($lo+$hi)/2-1.2e-3
-  let stop = start+2.4e-3
+  let start = ($lo+$hi)/2-2.4e-3
+  let stop = start+4.8e-3
   set start = "$&start"
   set stop = "$&stop"
   alterparam vstart=$start
   alterparam vstop=$stop
-  alterparam cycles=7
+  alterparam cycles=13
   reset
-  let tramp = 2e-9+7*$per
+  let tramp = 2e-9+13*$per
   tran 10p $&tramp 0 0.5n
   let vin = v(dl)-v(dlb)
   let sae = v(sae)
@@ -129,7 +130,7 @@ while mode < 2
 
   * Gain from the settled collectors late in the first and last cycles.
   let tfirst = 2e-9+0.4*$per
-  let tlast = tfirst+6*$per
+  let tlast = tfirst+12*$per
   let collector = v(xsense.ca)-v(xsense.cb)
   let input = v(dl)-v(dlb)
   meas tran cfirst find collector at=$&tfirst

@@ -14,8 +14,8 @@ xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb sel0 sel1 sel2 sel3 vdd vss colu
 xwrite dl dlb din wden vdd vss write_driver
 
 * sensing
-xbias speed stby bias vdd vss tail_bias
-xsense dl dlb sae speed bias out outb vdd vss sense_amp
+xbias speed stby bias pref vdd vss tail_bias
+xsense dl dlb sae speed bias pref out outb vdd vss sense_amp
 xout out outb q vdd vss output_latch
 
 .ends sense_column

@@ -1,11 +1,11 @@
 * Tail bias
 
-.subckt tail_bias speed stby bias vdd vss
+.subckt tail_bias speed stby bias pref vdd vss
 
 * dVbe cell, Q1 is the replica of one pair unit
 * Q2 of Nx=8 gives VT ln 8, 54 mV at 25 C, across the PTAT resistor.
 xq1 c1 vdd er vss npn13G2 Nx=1 selft=0
-xq2 c2 vdd e2 vss npn13G2 Nx=8 selft=0
+xq2 pref vdd e2 vss npn13G2 Nx=8 selft=0
 
 * PTAT resistor, low-power segment shorted in fast mode
 * dVbe over rppd tracks the load resistors, so I_C R_L / V_T holds over
@@ -24,13 +24,14 @@ xmr er bias vss vss sg13_lv_nmos w=0.25u l=0.13u
 * Wide and in weak inversion, so the collectors sit 0.44 to 0.52 V below the
 * bases, and the replica emitter stays within 3 mV of the pair's.
 xmp1 c1 c1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmp2 c2 c2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* pref, the diode of Q2, also biases the sense latch's tail copy.
+xmp2 pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * error node, a quarter of I1 against a quarter of I2
 * x is the loop's one high-impedance node, and the 100 fF from x to VDD sets
 * the dominant pole (71 deg or more of phase margin over the corners).
 xmp3 x c1 vdd vdd sg13_lv_pmos w=2u l=1u
-xmp4 n2 c2 vdd vdd sg13_lv_pmos w=2u l=1u
+xmp4 n2 pref vdd vdd sg13_lv_pmos w=2u l=1u
 xmn1 n2 n2 vss vss sg13_lv_nmos w=0.3u l=4u
 xmn2 x n2 vss vss sg13_lv_nmos w=0.3u l=4u
 xcx x vdd cap_cmim w=8u l=8u

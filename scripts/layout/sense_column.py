@@ -40,25 +40,26 @@ PAIR_LINES = [{"a:c": 1.8, "b:c": 2.4, "a:e": 0.0, "a:b": -1.9, "b:b": -2.5},
 PAIR_EXITS = {"a:c": (1, 1.5), "b:c": (1, 2.1), "a:e": (1, 2.7), "a:b": (4, -1.5), "b:b": (4, -2.1)}
 
 # Stages along the column, each a list of sections that share both rows. A
-# section is a block, or the part of a block from the named device on.
+# section is a block, or the part of a block from the named device on. The
+# latch tail copy follows the latch, so that nr and nt stay short.
 STAGES = [["xmux"],
           ["pair", "xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xwrite"],
           ["xsense_xrla"],
           ["xsense_xmt", "xsense_xmi1"],
           ["xsense_xmd1"],
-          ["xsense_xml0"],
+          ["xsense_xml0", "xsense_xmpr"],
           ["xout", "xout_xmn1"],
           ["xbias", "xbias_xrp", "xbias_xmoff", "xbias_xmp1", "xbias_xmsc"]]
 BLOCKS = ["xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xmux", "xwrite", "xsense", "xout", "xbias"]
-MARKERS = {"xsense_xrla", "xsense_xmt", "xsense_xmi1", "xsense_xmd1", "xsense_xml0", "xout_xmn1",
+MARKERS = {"xsense_xrla", "xsense_xmt", "xsense_xmi1", "xsense_xmd1", "xsense_xmpr", "xsense_xml0", "xout_xmn1",
            "xbias_xrp", "xbias_xmp1", "xbias_xmsc", "xbias_xmoff"}
 
 # Matched devices in the order drawn, a finger at a time; a leading ~ mirrors
-# the tile, so that each group is mirror-symmetric about its centre.
+# the tile, so that each group is mirror-symmetric about its centre. The latch
+# clock has one finger, so it stands alone at the centre of the latch group.
 MATCHED = [["xsense_xrsa", "xsense_xrla", "~xsense_xrlb", "~xsense_xrsb"],
            ["xsense_xmsa", "xsense_xmsa", "~xsense_xmsb", "~xsense_xmsb"],
-           ["xsense_xml3", "xsense_xml1", "xsense_xml2", "xsense_xml0",
-            "~xsense_xml0", "~xsense_xml2", "~xsense_xml1", "~xsense_xml4"],
+           ["xsense_xml3", "xsense_xml1", "xsense_xml2", "xsense_xml0", "~xsense_xml2", "~xsense_xml1", "~xsense_xml4"],
            ["xsense_xmr3", "xsense_xmr1", "xsense_xml5", "~xsense_xml6", "~xsense_xmr2", "~xsense_xmr4"]]
 
 # Nets on the tracks nearest the lower row, in this order: the tail gate
@@ -267,7 +268,7 @@ def mim_tile(name, device_cell, top_stack, bottom_stack):
     plate = layer_box(device_cell, 36)
     upper = layer_box(device_cell, 126)
     width, length = plate[2] - plate[0], plate[3] - plate[1]
-    x0 = 2.0
+    x0 = 0.8
     stack_y = length + 0.6 + 0.3 + 0.82
     origin = -ROW_GAP - (stack_y + 0.82)
     tile = Tile(name, 0.0, x0 + width + 0.9)
@@ -279,11 +280,12 @@ def mim_tile(name, device_cell, top_stack, bottom_stack):
     tile.cell.add(gdstk.Reference(top_stack, (centre, origin + stack_y)))
     tile.pin("p", centre, origin + stack_y)
 
-    # contact the bottom plate on its left margin
-    rect(tile.cell, 67, x0 - 1.8, origin, x0 - 0.5, origin + 0.7)
-    tile.cell.add(gdstk.Reference(bottom_stack, (x0 - 1.3, origin + 0.35)))
-    tile.pin("n", x0 - 1.3, origin + 0.35)
-    tile.depth = -(origin - 1.0)
+    # Contact the bottom plate below its left corner, so that the strap runs
+    # up under the plate's Metal5 margin and the tile needs no side margin.
+    rect(tile.cell, 67, x0 - 0.6, origin - 1.5, x0 + 0.4, origin)
+    tile.cell.add(gdstk.Reference(bottom_stack, (x0 - 0.1, origin - 1.0)))
+    tile.pin("n", x0 - 0.1, origin - 1.0)
+    tile.depth = -(origin - 2.0)
     return tile
 
 
@@ -478,18 +480,25 @@ def main():
         place(tiles["ntap" if upper else "ptap"], upper, ["vdd" if upper else "vss"])
         last_tie[upper] = x[upper]
 
-    stage = 0
-    for name, tile, device, nets, mirrored, index in placements:
+    # A run is a tile or a matched group, and no tie goes inside a run. One
+    # wider than the tie reach gets a tie on each side, so that a wide group's
+    # ties stay mirror-symmetric; a narrower one gets a tie before it when its
+    # last member would be out of reach.
+    stage, last = 0, 0
+    for position, (name, tile, device, nets, mirrored, run, index) in enumerate(placements):
         upper = device is not None and device["model"] == "sg13_lv_pmos"
         if index != stage:
             print(f"stage {stage}: lower row to {x[False]:.1f} um, upper row to {x[True]:.1f} um")
             stage = index
             x[False] = x[True] = max(x.values())
-        wide = tile.right - tile.left > TIE_REACH
-        if x[upper] - last_tie[upper] > TIE_REACH or wide:
-            tie(upper)
+        if run:
+            last = position + run - 1
+            widths = [item[1].right - item[1].left for item in placements[position:last + 1]]
+            wide = sum(widths) > TIE_REACH
+            if wide or x[upper] + sum(widths[:-1]) - last_tie[upper] > TIE_REACH:
+                tie(upper)
         place(tile, upper, nets, mirrored)
-        if wide:
+        if wide and position == last:
             tie(upper)
 
     # Lead the lower row's straps on Metal2 and the upper row's on Metal4 into
@@ -580,8 +589,15 @@ def placement_order(devices, tiles, cells):
     if missing:
         sys.exit(f"matched devices not in the netlist: {' '.join(sorted(missing))}")
 
+    # check that each matched device is listed once a finger
+    for group in MATCHED:
+        entries = [unmirrored(entry) for entry in group]
+        wrong = [name for name in dict.fromkeys(entries) if entries.count(name) != by_name[name].get("fingers", 1)]
+        if wrong:
+            sys.exit(f"matched devices listed other than once a finger: {' '.join(wrong)}")
+
     # group the devices into sections in netlist order
-    sections = {"pair": [("xsense_pair", pair_tile_, None, [pair_net(role, sides) for role, *_ in pair_tile_.pins], False)]}
+    sections = {"pair": [("xsense_pair", pair_tile_, None, [pair_net(role, sides) for role, *_ in pair_tile_.pins], False, 1)]}
     for block in BLOCKS:
         section, done = block, set()
         for device in devices:
@@ -590,11 +606,12 @@ def placement_order(devices, tiles, cells):
             if device["name"] in MARKERS:
                 section = device["name"]
             group = next((group for group in MATCHED if device["name"] in map(unmirrored, group)), [device["name"]] * device.get("fingers", 1))
-            for entry in group:
+            for position, entry in enumerate(group):
                 member = by_name[unmirrored(entry)]
                 tile = tiles[member["variant"]]
                 nets = [terminal_net(member, role) for role, *_ in tile.pins]
-                sections.setdefault(section, []).append((member["name"], tile, member, nets, entry.startswith("~")))
+                run = 0 if position else len(group)
+                sections.setdefault(section, []).append((member["name"], tile, member, nets, entry.startswith("~"), run))
             done.update(map(unmirrored, group))
 
     # check that each section is in exactly one stage
