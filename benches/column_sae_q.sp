@@ -57,7 +57,7 @@ xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1
 cq q 0 10f
 
 .save v(vdd) v(sae) v(q) v(xdut.dl) v(xdut.dlb)
-.tran 10p 180n 0 0.1n
+.tran 0.5n 180n
 
 .control
 set num_threads=1

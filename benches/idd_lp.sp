@@ -3,7 +3,7 @@ kudsa13 supply current, continuous reads at 25 MHz, low-power mode
 .include benches/macro_dut.inc
 .include benches/stim/idd_lp.stim
 
-.option klu
+.option klu itl4=100
 .tran 0.5n 380n
 
 .control

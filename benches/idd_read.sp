@@ -3,7 +3,7 @@ kudsa13 supply current, continuous reads at 100 MHz, fast mode
 .include benches/macro_dut.inc
 .include benches/stim/idd_read.stim
 
-.option klu
+.option klu itl4=100
 .tran 0.5n 125n
 
 .control

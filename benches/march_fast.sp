@@ -3,8 +3,9 @@ kudsa13 64-cycle march, fast mode, 100 MHz
 .include benches/macro_dut.inc
 .include benches/stim/march_fast.stim
 
-* abstol of 100 pA and vntol of 10 uV stop timestep failures in long runs.
-.option klu abstol=1e-10 vntol=1e-5
+* abstol of 100 pA, vntol of 10 uV and up to 100 Newton iterations a step
+* stop timestep failures in long runs at the cold corners.
+.option klu abstol=1e-10 vntol=1e-5 itl4=100
 .tran 0.5n 665n
 
 .control

@@ -5,7 +5,7 @@ kudsa13 reads around a standby entry and both SPEED changes, 25 MHz
 
 * STBY and SPEED change at the earliest falling edge that the rules allow
 * after a read, and each next read waits 140 ns for the bias.
-.option klu abstol=1e-10 vntol=1e-5
+.option klu abstol=1e-10 vntol=1e-5 itl4=100
 .tran 0.5n 820n
 
 .control

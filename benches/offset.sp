@@ -43,7 +43,7 @@ cq q 0 10f
 .save v(dl) v(dlb) v(sae) v(q) v(out) v(outb) v(xsense.ca) v(xsense.cb)
 * Gear and reltol 1e-4 are needed: trapezoidal steps or a looser reltol
 * move the latch decision by several mV.
-.option klu method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+.option klu method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=100
 
 .control
 set num_threads=1
@@ -64,7 +64,7 @@ while mode < 2
     alterparam high=4.2n
     set outfile = offset_fast.txt
     set per = 10e-9
-    set sample = 3.9e-9
+    set sample = 6.0e-9
   else
     echo offset: low-power mode
     alterparam fast=0

@@ -5,7 +5,7 @@ kudsa13 writes and reads with inputs valid only for setup and hold, 100 MHz
 
 * Every command, address and data pin takes the opposite level from 0.2 ns
 * after each rising edge until 1.0 ns before the next.
-.option klu abstol=1e-10 vntol=1e-5
+.option klu abstol=1e-10 vntol=1e-5 itl4=100
 .tran 0.5n 185n
 
 .control

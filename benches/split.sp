@@ -3,7 +3,7 @@ kudsa13 data-line split at SAE, 16 reads of preset data
 .include benches/macro_dut.inc
 .include benches/stim/split.stim
 
-.option klu
+.option klu itl4=100
 .tran 0.5n 185n
 
 .control
