@@ -4,8 +4,11 @@ kudsa13 64-cycle march, low-power mode, 25 MHz
 .include benches/stim/march_lp.stim
 
 * abstol of 100 pA, vntol of 10 uV and up to 100 Newton iterations a step
-* stop timestep failures in long runs at the cold corners.
-.option klu abstol=1e-10 vntol=1e-5 itl4=100
+* stop timestep failures in long runs at the cold corners. Runs at ff_hot,
+* sf_hot and ss_cold still stopped at a low-power latch clock edge with
+* 'timestep too small', and the tighter truncation error (trtol 1) carried
+* the ff_hot run to the end.
+.option klu abstol=1e-10 vntol=1e-5 itl4=100 trtol=1
 .tran 0.5n 2700n
 
 .control

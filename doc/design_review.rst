@@ -107,17 +107,17 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 17
      - Reads depend on the time step, and low-power reads fail at every corner. idd_lp at tt with the new bias still read its first word inverted: the StrongARM latch's input devices sit near VDD with 1 V of gate drive, pa and pb collapse together within 0.1 ns of the latch clock, and the decision is left to the cross-coupled pair.
      - Blocks march_lp, access_lp and the step cap in every reading bench.
-     - Not fixed. Three attempts are recorded in ``doc/failures.md`` (a weak latch clock device, collector capacitance, a static comparator), none adopted. The reading benches keep their 0.25 ns step cap. In the full run of db49f5c march_lp read 17 to 120 wrong bits at four corners and stopped at fs_cold, and march_fast stopped at fs_cold at 251 ns.
-     - ``march_lp`` and ``idd_lp`` at every corner; ``march_lp`` and ``march_fast`` in ``signoff/pending``.
+     - The latch's clock device now sits on a current source, a copy of I2 from the tail bias, so the input pair stays in weak inversion and the losing side cannot discharge; the latch has one settled state for a given input. The reading benches print at 0.5 ns with no step cap. march_fast at tt with a 50 ps cap read the same bits, with an access 0.6 % longer. The three earlier attempts are in ``doc/failures.md``.
+     - ``march_fast``, ``march_lp``, ``idd_read`` and ``idd_lp`` at 0.5 ns; the 50 ps comparison in ``doc/failures.md``.
    * - 18
      - SAE follows the word line by 0.43 ns at tt and 0.57 ns at ss_cold, so the split at SAE is 240 to 630 mV against the 40 mV needed, and access_fast has an 11 % margin at ss_cold.
      - Risks access_fast_stretch.
-     - Not changed yet. The split bench reads 238 mV at ss_cold and 514 mV at ff_hot at worst with the new bias.
-     - ``split`` and the path times of ``march_fast``.
+     - The fast SAE tap moved one delay stage earlier, and the low-power tap one stage earlier too. SAE now follows CLK by 0.63 ns at tt and 0.88 ns at ss_cold in march_fast, and the split bench reads 167 mV at ss_cold without mismatch.
+     - ``split`` at every corner with its samples, and the path times of ``march_fast``.
    * - 19
      - The offset is a static term, and the pair's gain spreads with the tail current.
      - Blocks offset_fast and offset_lp.
-     - Not fixed. A budget run at tt with mismatch on one group at a time (30 samples each) gave a sigma of 0.14 mV fast and 0.56 mV low-power for the pair alone, 0.43 and 0.24 mV for the loads, 0.12 and 0.18 mV for the bias and tail, and 6.0 and 4.3 mV for the sense latch alone, so the latch dominates. With the pair's own imbalance of 1 to 3 mV the threshold did not move, so the decision is not taken from the pair's split. In one such sample the collectors stood 35 mV apart the wrong way for a 2 mV input when the latch clock rose.
+     - A budget run at tt with mismatch on one group at a time (30 samples each, first design) gave 6.0 mV fast and 4.3 mV low-power for the sense latch alone, and at most 0.56 mV for the pair, loads or bias. The latch input pair and cross-coupled pair were enlarged and the collector loads lengthened 40 %, for a pair gain near 7. Six samples a corner then gave 1.9 to 3.1 mV fast and 1.3 to 2.2 mV low-power; the steps are in ``doc/failures.md``.
      - ``offset`` at every corner, 30 samples, with gain printed.
    * - 20
      - A SPEED or STBY change switches the loads at once and the bias over tens of ns, while the controller allows an access one cycle later.

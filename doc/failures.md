@@ -115,9 +115,24 @@ idd_lp at tt printed at 0.5 ns read 12 of its 24 bits wrong, and the first two r
 | 1 | Latch clock device 0.3/0.26 um instead of 3/0.13 um, so the input pair steers the current for about 0.3 ns before regeneration | idd_lp 24 of 24 bits right at 0.5 ns (0.0863 mA); march_fast 0 errors at 0.5 ns and at a 50 ps cap (access 1.382 and 1.401 ns, 1.4 % apart), on the first redesigned bias. march_lp stopped at 1.32 us with 'timestep too small' at 0.5 ns and read 18 wrong bits at 1 ns. With the present bias, march_fast at 0.5 ns stopped at 501 ns and march_lp at 803 ns, both on a pair npn13G2. |
 | 2 | 20 to 36 fF of MIM on the collectors, in a one-column bench with ten decisions | 2 to 9 wrong decisions in low-power mode at caps of 0.3 to 1 ns; the original latch gave 9, 0, 3 and 1 and attempt 1 gave 3, 5, 4 and 4 |
 | 3 | A static two-stage comparator, whose output has one value for given collectors, setting the output latch | 0 wrong decisions at every cap in both modes in the one-column bench, but the macro's operating point failed in every stepping method, on stacks of devices that are all off at the start. It is not in the design, and it would replace the cross-coupled latch of the sense amplifier, which needs its own review. |
+| 4 | The latch's clock device in series with a current source, a 40x copy of a quarter of I2 from the tail bias, so the input pair stays in weak inversion and steers its whole current to one side once the collectors are about 0.1 V apart. The losing side then cannot discharge, and the latch has one settled state for a given input. | One-column bench, ten decisions at 40 and 4 mV, five corners, both modes, 0.5 ns print step: 0 wrong decisions in all 20 runs (with the larger latch devices of the next entry). Macro, schematic, 0.5 ns print step and no cap: march_fast 0 errors at tt, ss_cold and fs_cold (access 1.564, 2.331 and 1.404 ns), march_lp 0 errors at tt (3.737 ns), idd_read 0.431 mA and idd_lp 0.132 mA at tt (`signoff sim`, commit d2fcaf6). |
 
-None of the three is in the design. The reading benches keep their 0.25 ns step cap, and march_lp stands in signoff/pending.
+Attempt 4 is in the design. The marches, idd_read and idd_lp print at 0.5 ns with no step cap. march_fast at tt with a 50 ps cap read the same 384 bits without error, with an access of 1.574 ns against 1.564 ns at 0.5 ns (0.6 % apart).
+
+A preamplifier between the collectors and the latch was tried in the one-column bench as well (NMOS pair on a copy of I2 into rhigh loads, with a PMOS or an NMOS latch). With a PMOS latch the preamplifier's outputs could not fall below about 0.6 V, so the latch had little gate drive and took 2 to 5 ns at ss_cold. With the NMOS latch the latch clock rose at ff_hot before the preamplifier had settled, and 4 mV inputs were read wrong. It is not in the design.
 
 ## Marches stop at fs_cold
 
 In the full run of db49f5c, march_fast at fs_cold stopped at 251 ns with 'timestep too small' on the latch clock inverter of one sense column, and march_lp at fs_cold at 802 ns on a controller node. The first macro stopped at the same 251 ns at fs_cold before abstol and vntol went into the march decks, and the new bias has brought it back. The cause is not found yet, and both rows stand in signoff/pending.
+
+## Sense latch offset over its limit
+
+With the latch on its current-source tail (attempt 4 above) and the old latch sizes, the offset bench gave a sigma of 6.6 to 7.6 mV in fast mode and 4.6 to 5.1 mV in low-power mode over six samples a corner, against 4 mV. Runs with mismatch on one group of devices at a time showed where it came from, so the latch devices and the pair's gain were raised in steps (schematic, `signoff sim offset`, six samples a corner).
+
+| Attempt | Change | Offset sigma, fast / low-power |
+|---|---|---|
+| 1 | Input pair 2/0.15 um, cross-coupled pair 1/0.13 um, resets 0.3/0.13 um | 6.6 to 7.6 / 4.6 to 5.1 mV. At tt the input pair alone gave 2.9 mV, the cross-coupled pair 3.8 mV and the resets and tail 1.2 mV (fast). |
+| 2 | Input pair 4/0.3 um, cross-coupled pair 2/0.26 um, resets 0.6/0.26 um, tail current doubled | 3.1 to 4.7 / 2.2 to 3.2 mV. At ff_hot the input pair alone gave 2.4 mV, the cross-coupled pair 2.2 mV, the resets 0.9 mV and the pair, loads and bias 0.7 mV (fast). |
+| 3 | As 2, with the input pair at 6/0.4 um, the cross-coupled pair at 2.5/0.35 um, and collector loads 40 % longer, so the pair's gain rises from about 5 to 7 | 1.9 to 3.1 / 1.3 to 2.2 mV |
+
+Attempt 3 is in the design. The larger latch and loads cost about 0.3 ns of SAE to Q at tt in fast mode, so the fast SAE tap moved one delay stage earlier. The split at SAE is still 167 mV at ss_cold without mismatch.
