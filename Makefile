@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON)
 COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim layout rules tables test signoff march crossings clean
+.PHONY: all netlist array stim layout rules picture tables test signoff march crossings clean
 
 all: netlist array stim layout
 
@@ -35,6 +35,10 @@ build/gds/sense_column.gds: scripts/layout/sense_column.py scripts/layout/pcells
 # latch-up and wide-metal rules of the column
 rules: layout
 	$(PYTHON) scripts/layout/check_rules.py build/gds/sense_column.gds
+
+# the column picture in doc/
+picture: layout
+	$(KLAYOUT_PYTHON) scripts/layout/plot_column.py build/gds/sense_column.gds doc/sense_column.png
 
 # sizing tables
 tables:

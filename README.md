@@ -15,7 +15,8 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 +--------------------------------------------------------------+-+
 | sense column x4: precharge and equaliser (4 BL pairs, DL),   |
 | 4:1 mux, write driver, npn13G2 pair on DL/DLB, switched rppd |
-| loads, CMOS latch, triode NMOS tail, replica bias, SR latch  |
+| loads, triode NMOS tail, replica bias, CMOS latch on a copy  |
+| of the bias current, SR latch                                |
 +------------------------------+--------------------------------+
                                Q[3:0]
 ```
@@ -48,17 +49,17 @@ The model, the controller's logic bench, the flow and the datasheet are not buil
 
 ### Offset budget
 
-A budget run at tt (30 samples, mismatch on one group at a time, schematic offset bench, commit 0175164) gave these sigmas:
+A budget run at tt (schematic offset bench, commit b368651, the first ten mismatch samples, mismatch on the MOS devices of one group at a time) gave these sigmas. Every run keeps the mismatch of the npn13G2 devices and the resistors, so the first row is the floor under the others.
 
-| Group with mismatch | Fast (mV) | Low-power (mV) |
+| Group with MOS mismatch | Fast (mV) | Low-power (mV) |
 |---|---|---|
-| npn13G2 pair | 0.14 | 0.56 |
-| collector loads and their switches | 0.43 | 0.24 |
-| tail bias, tail and its switch | 0.12 | 0.18 |
-| sense latch | 6.00 | 4.30 |
-| all | 6.97 | 5.50 |
+| none (npn13G2 pair, collector loads, bias resistors) | 0.37 | 1.02 |
+| latch input pair | 1.27 | 1.29 |
+| latch cross-coupled pair | 1.62 | 1.10 |
+| latch resets, clock device and tail copy | 0.44 | 1.04 |
+| all, 30 samples | 1.93 | 1.61 |
 
-The sense latch dominates. The pair's own imbalance of 1 to 3 mV, which shows at the collectors in a DC run, does not move the threshold, so the latch decides before the collectors carry the pair's split.
+The latch still dominates in fast mode. Its input pair (6/0.4 um) and cross-coupled pair (2.5/0.35 um) were enlarged, and the collector loads lengthened 40 % so that the pair's gain of about 7 divides the latch's share, after the first latch gave 6.0 mV fast alone (doc/failures.md).
 
 ## Setting up
 
@@ -141,14 +142,16 @@ Build and check the column as follows:
 |---|---|
 | KLayout DRC (signoff) | no violation |
 | LVS (signoff) | circuits match; the 5 fF data-line estimates left the schematic, since ideal capacitors fail LVS |
-| Size | 268.9 x 59.1 um (15,899 um2) |
-| Extracted wiring capacitance | 662 fF |
-| LU.b (own script) | farthest N+ point 11.8 um from a tie |
+| Size | 282.4 x 59.1 um (16,695 um2) |
+| Extracted wiring capacitance | 689 fF |
+| LU.b (own script) | farthest N+ point 11.3 um from a tie |
 | Wide-metal spacing (own script) | no violation on Metal1 to Metal5, no TopMetal2 |
-| SAE to Q, schematic | 0.63 ns at tt, 1.07 ns at ss_cold, 0.41 ns at ff_hot |
-| SAE to Q, extracted | 1.83 ns at tt, 3.19 ns at ss_cold, 1.18 ns at ff_hot |
+| SAE to Q, schematic | 0.93 ns at tt, 1.42 ns at ss_cold, 0.70 ns at ff_hot |
+| SAE to Q, extracted | 2.22 ns at tt, 3.61 ns at ss_cold, 1.56 ns at ff_hot |
 
-The extracted column reads correctly at every corner but is about three times slower than the schematic. The latch clock arrives 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net. Each SAE pulse also charges the tail gate (6 fF of wiring against about 2 fF of gates on the schematic) from the bias line, which falls by 0.09 V during each read against 0.05 V on the schematic, so the collectors split more slowly. Both are listed in `signoff/pending`.
+The figures are from `signoff run signoff/sense_column.toml` at commit b368651 and, for the schematic, `signoff sim --schematic` of column_sae_q at the same commit. The extracted column reads correctly at every corner but is more than twice as slow as the schematic. On the first drawn column the latch clock arrived 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net, and each SAE pulse pulled the bias line down by 0.09 V as it charged the tail gate's wiring. The latch enlarged for the offset has added to both. SAE to Q is listed in `signoff/pending`.
+
+`make picture` redraws doc/sense_column.png from the GDS with the klayout package.
 
 ## Planted faults
 
@@ -163,7 +166,7 @@ The circuit fault reruns bias_startup at the five corners (about a minute of CPU
 
 ## Corner crossings
 
-`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures. Every block bench holds its rows at every crossing.
+`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures of its last run, which was made on the sense latch before commit d2fcaf6. It has not been rerun on the present latch.
 
 ## Files
 

@@ -123,7 +123,17 @@ A preamplifier between the collectors and the latch was tried in the one-column 
 
 ## Marches stop at fs_cold
 
-In the full run of db49f5c, march_fast at fs_cold stopped at 251 ns with 'timestep too small' on the latch clock inverter of one sense column, and march_lp at fs_cold at 802 ns on a controller node. The first macro stopped at the same 251 ns at fs_cold before abstol and vntol went into the march decks, and the new bias has brought it back. The cause is not found yet, and both rows stand in signoff/pending.
+In the full run of db49f5c, march_fast at fs_cold stopped at 251 ns with 'timestep too small' on the latch clock inverter of one sense column, and march_lp at fs_cold at 802 ns on a controller node. The first macro stopped at the same 251 ns at fs_cold before abstol and vntol went into the march decks.
+
+With the latch on its current-source tail, march_fast ran to the end at every corner. march_lp still stopped, always 2.5 to 4 ns after a rising CLK edge, where the low-power latch clock rises: at fs_cold (763 ns and, on the final latch, 1163 ns, on a pair npn13G2), at ff_hot (883 ns, pair npn13G2), at sf_hot (1083 ns) and at ss_cold (2084 ns, both on a controller node). The same runs without KLU failed their operating point.
+
+| Attempt | Change | Result (march_lp, schematic) |
+|---|---|---|
+| 1 | Up to 100 Newton iterations a step (itl4 100) | fs_cold ran to the end, 0 errors; ff_hot, sf_hot and ss_cold stopped at the same times as before |
+| 2 | As 1, with reltol 1e-4 | ff_hot ran to the end, 0 errors, 32 CPU-minutes |
+| 3 | As 1, with trtol 1 instead of 7 | ff_hot ran to the end, 0 errors, access 2.781 ns, 28 CPU-minutes |
+
+march_lp sets itl4 100 and trtol 1, and the other macro benches itl4 100. Neither caps the step. The cause inside the latch clock edge is not found.
 
 ## Sense latch offset over its limit
 
