@@ -1,4 +1,8 @@
-Sense offset by input ramp
+Sense offset by input ramp, whole sense column
+.include spice/sense_column.sp
+.include spice/precharge.sp
+.include spice/column_mux.sp
+.include spice/write_driver.sp
 .include spice/sense_amp.sp
 .include spice/tail_bias.sp
 .include spice/output_latch.sp
@@ -7,40 +11,57 @@ Sense offset by input ramp
 .param vstart=-16m vstop=16m cycles=17
 .param tlast={first+(cycles-1)*period}
 
-* supply and static pins
+* supply and static pins, 1 kOhm source resistance
 vdd vdd 0 {vdd}
 vspeed speed_in 0 {fast*vdd}
 rspeed speed_in speed 1k
 vstby stby_in 0 0
 rstby stby_in stby 1k
+vhigh high_in 0 {vdd}
+rsel0 high_in sel0 1k
+rpre high_in pre_b 1k
+vlow low 0 0
+rsel1 low sel1 1k
+rsel2 low sel2 1k
+rsel3 low sel3 1k
+rdin low din 1k
+rwden low wden 1k
 
-* data lines at the precharge level, differential ramp sampled once a cycle
+* Selected bit lines at the precharge level with a differential ramp that is
+* sampled once a cycle, through the mux onto the data lines. The precharge
+* stays off, so that only the ramp sets the data lines.
 vdlx dl_x vdd dc 0
 vdlmx dlb_x vdd dc 0
 vdlp dl_in dl_x pwl(0 {vstart/2} {first} {vstart/2} {tlast} {vstop/2})
 vdlm dlb_in dlb_x pwl(0 {-vstart/2} {first} {-vstart/2} {tlast} {-vstop/2})
-rdl dl_in dl 2k
-rdlb dlb_in dlb 2k
+rdl dl_in bl0 2k
+rdlb dlb_in blb0 2k
 
-* data-line load, estimate: four base units, 16 access drains, bit line, mux, precharge, write driver
-cdl dl 0 45f
-cdlb dlb 0 45f
+* unselected pairs held at VDD
+rbl1 vdd bl1 2k
+rblb1 vdd blb1 2k
+rbl2 vdd bl2 2k
+rblb2 vdd blb2 2k
+rbl3 vdd bl3 2k
+rblb3 vdd blb3 2k
+
+* bit-line load, estimate: 16 access drains and 40 um of line
+cbl0 bl0 0 40f
+cblb0 blb0 0 40f
 
 * sense enable through a kit buffer
 vsae sae_in 0 pulse(0 {vdd} {first} 50p 50p {high} {period})
 xsaebuf sae sae_in vdd 0 sg13g2_buf_1
 
-* sense slice
-xbias speed stby bias pref vdd 0 tail_bias
-xsense dl dlb sae speed bias pref out outb vdd 0 sense_amp
-xlatch out outb q vdd 0 output_latch
+* column
+xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed stby q vdd 0 sense_column
 
 * Q load: flip-flop D pin and wire, estimate
 xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1
 cq q 0 10f
 
-.nodeset v(q)=0 v(xlatch.qb)={vdd}
-.save v(dl) v(dlb) v(sae) v(q) v(out) v(outb) v(xsense.ca) v(xsense.cb)
+.nodeset v(q)=0
+.save v(xdut.dl) v(xdut.dlb) v(sae) v(q) v(xdut.out) v(xdut.outb) v(xdut.xsense.ca) v(xdut.xsense.cb)
 * Gear and reltol 1e-4 are needed: trapezoidal steps or a looser reltol
 * move the latch decision by several mV.
 .option klu method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=100
@@ -92,7 +113,7 @@ while mode < 2
     alter vdlx dc=$&half
     alter vdlmx dc=$&nhalf
     tran 10p $sample 0 0.5n
-    let split = v(out)-v(outb)
+    let split = v(xdut.out)-v(xdut.outb)
     let decision = 0
     meas tran decision find split at=$sample
     if abs(decision) < 0.3
@@ -118,7 +139,7 @@ while mode < 2
   reset
   let tramp = 2e-9+13*$per
   tran 10p $&tramp 0 0.5n
-  let vin = v(dl)-v(dlb)
+  let vin = v(xdut.dl)-v(xdut.dlb)
   let sae = v(sae)
   let q = v(q)
   * Write no ramp after an undecided latch, so the post step fails.
@@ -131,8 +152,8 @@ while mode < 2
   * Gain from the settled collectors late in the first and last cycles.
   let tfirst = 2e-9+0.4*$per
   let tlast = tfirst+12*$per
-  let collector = v(xsense.ca)-v(xsense.cb)
-  let input = v(dl)-v(dlb)
+  let collector = v(xdut.xsense.ca)-v(xdut.xsense.cb)
+  let input = v(xdut.dl)-v(xdut.dlb)
   meas tran cfirst find collector at=$&tfirst
   meas tran dfirst find input at=$&tfirst
   meas tran clast find collector at=$&tlast

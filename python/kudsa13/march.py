@@ -248,11 +248,13 @@ class Bench:
             high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
             lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={high} v(xdut.xarray.xr{row}c{column}.qb)={low}")
 
+        # Q alone sets each output latch, since its other node is the NOR
+        # of Q and the idle set input. A port is named alike in the schematic
+        # and in the extracted column, whose inner nets are renamed.
         lines.append("* output latches")
         for bit in range(BITS):
-            level = self.start_q >> bit & 1
-            high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-            lines.append(f".ic v(q{bit})={high} v(xdut.xcol{bit}.xout.qb)={low}")
+            level = "{vdd}" if self.start_q >> bit & 1 else "0"
+            lines.append(f".ic v(q{bit})={level}")
         return "\n".join(lines) + "\n"
 
     def pattern(self, rows, cells):

@@ -146,3 +146,19 @@ With the latch on its current-source tail (attempt 4 above) and the old latch si
 | 3 | As 2, with the input pair at 6/0.4 um, the cross-coupled pair at 2.5/0.35 um, and collector loads 40 % longer, so the pair's gain rises from about 5 to 7 | 1.9 to 3.1 / 1.3 to 2.2 mV |
 
 Attempt 3 is in the design. The larger latch and loads cost about 0.3 ns of SAE to Q at tt in fast mode, so the fast SAE tap moved one delay stage earlier. The split at SAE is still 167 mV at ss_cold without mismatch.
+
+## Drawn column three times slower than its schematic
+
+The first drawn column gave SAE to Q of 2.22, 3.61 and 1.56 ns at tt, ss_cold and ff_hot (extracted, `signoff run signoff/sense_column.toml` at commit b368651) against 0.65 ns, where the schematic gave 0.93, 1.42 and 0.70 ns. Waveforms of column_sae_q at tt showed where the time goes. The latch clock rose 1.26 ns after SAE instead of 0.38 ns: sae_b, sd, rd, clk_b and clk were each three to six times slower, because minimum inverters and the 47 kOhm rhigh drive 10 to 25 fF of wiring on each net (rd alone 10 fF). The tail gate reached 0.53 V after 0.2 ns against 0.71 V, so the collectors split 14 mV by 0.4 ns against 84 mV. The collectors carried 25 fF between them on neighbouring channel tracks, which doubles as differential load, and the emitter 30 fF.
+
+| Attempt | Change | Result (extracted column, tt unless named) |
+|---|---|---|
+| 1 | Layout: a free track between the two sides of the data lines and of the collectors and on each side of the collectors and the clock; the tail beside the pair and the latch after the loads | Collector coupling 25 to 12 fF, tail gate wiring 18 to 8 fF. With the circuit of attempt 2, SAE to Q 1.04, 1.62 and 0.77 ns, no faster than attempt 2 on the first layout. The offset bench on this column failed its operating point in most bisection steps (LVS and DRC clean), and with the latch group reordered for parasitic symmetry it read a systematic offset of 8 to 13 mV. Not adopted. |
+| 2 | Circuit: SAE inverter 1.2/1.8 um, tail gate switch 1.2 um, delay drivers 1/1.5 and 2/3 um, a pass gate across the delay resistor in fast mode, output latch inputs doubled, latch tail copy 4x | SAE to Q 1.00, 1.51 and 0.75 ns (schematic 0.57, 0.86 and 0.44 ns). Offset in fast mode, ten samples at tt on the whole extracted column: -5.9 to +11.7 mV, about 5 mV sigma against 4 mV (schematic 5.5 mV), since the latch clock now comes before the collectors carry the pair's gain. Not adopted. |
+| 3 | As 2 without the pass gate | SAE to Q 1.58, 2.56 and 1.09 ns; offset sigma about 2.9 mV in fast mode over the eight of ten samples that ran, against about 1.4 mV for the present column. As 2 with the latch tail copy as before: 1.22, 1.73 and 0.98 ns, offset up to 11.9 mV. Not adopted. |
+
+The column stays as drawn at commit d2fcaf6. SAE to Q and the fast access on the extracted column stand in signoff/pending. The latch clock's delay sets both the offset and the speed: the latch needs the collectors settled at the pair's gain, and on the drawn column they settle some 0.8 ns after SAE because the tail turns on slowly. A faster tail turn-on (the tail gate precharged to the bias level instead of switched from ground, or the switch in the tail's source) is the next change to try, and needs the bias loop's review.
+
+## Offset bench on the extracted column loses its operating point
+
+With the offset bench on the whole extracted column, one sample in ten at tt failed the operating point of one low-power bisection step (sample 10 at +8 mV; the step at 0 V and the ones after it ran), after gmin and source stepping had failed, with NaN on every node. Starting each step from the circuit as loaded (reset) gave the same failure, so the bench does not do it. Node sets on the bias loop's nodes mended that step in a rerun of the sample's deck but made fast-mode steps fail in other samples, so they are not in the bench. The cause is not found. The rows that this voids stand in signoff/pending.
