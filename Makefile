@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON)
 COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim layout rules picture tables test signoff march crossings clean
+.PHONY: all netlist array stim layout extracted rules picture tables test signoff march crossings clean
 
-all: netlist array stim layout
+all: netlist array stim layout extracted
 
 # controller netlist, kit cells
 netlist: build/ctrl/kudsa13_ctrl.sp
@@ -31,6 +31,13 @@ layout: build/gds/sense_column.gds
 
 build/gds/sense_column.gds: scripts/layout/sense_column.py scripts/layout/pcells.py $(COLUMN)
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) scripts/layout/sense_column.py
+
+# Magic's netlist of the column, with the schematic's selft=0 on each npn13G2
+extracted: build/extracted/sense_column_selft0.spice
+
+build/extracted/sense_column_selft0.spice: build/gds/sense_column.gds scripts/layout/npn_selft.py
+	$(SIGNOFF) extract -D own_netlist= signoff/sense_column.toml sense_column
+	$(PYTHON) scripts/layout/npn_selft.py build/extracted/sense_column.spice $@
 
 # latch-up and wide-metal rules of the column
 rules: layout

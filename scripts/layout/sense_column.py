@@ -64,9 +64,12 @@ MATCHED = [["xsense_xrsa", "xsense_xrla", "~xsense_xrlb", "~xsense_xrsb"],
 
 # Nets on the tracks nearest the lower row, in this order: the tail gate
 # first, then each differential pair between neighbours that are alike or
-# static, so that both sides of a pair couple alike.
+# static, so that both sides of a pair couple alike. An empty name keeps a
+# track free along the whole channel: the precharge clock has one on each
+# side, since 4.7 fF from it onto one bit line, on a shared track, cut the
+# split of the reads on that line from about 60 to 20 mV.
 TRACK_GROUPS = [["xsense_tg", "vss", "dl", "dlb", "vdd", "xsense_pa", "outb", "xsense_clk", "out", "xsense_pb",
-                 "speed", "xsense_ca", "xsense_cb", "stby"]]
+                 "speed", "xsense_ca", "xsense_cb", "stby", "", "pre_b", ""]]
 
 
 def rect(cell, layer, x0, y0, x1, y1, datatype=0):

@@ -161,4 +161,10 @@ The column stays as drawn at commit d2fcaf6. SAE to Q and the fast access on the
 
 ## Offset bench on the extracted column loses its operating point
 
-With the offset bench on the whole extracted column, one sample in ten at tt failed the operating point of one low-power bisection step (sample 10 at +8 mV; the step at 0 V and the ones after it ran), after gmin and source stepping had failed, with NaN on every node. Starting each step from the circuit as loaded (reset) gave the same failure, so the bench does not do it. Node sets on the bias loop's nodes mended that step in a rerun of the sample's deck but made fast-mode steps fail in other samples, so they are not in the bench. The cause is not found. The rows that this voids stand in signoff/pending.
+With the offset bench on the whole extracted column, one sample in ten at tt failed the operating point of one low-power bisection step (sample 10 at +8 mV; the step at 0 V and the ones after it ran), after gmin and source stepping had failed, with NaN on every node. Starting each step from the circuit as loaded (reset) gave the same failure. The rerun of that step's deck alone converged once selft=0 was set on the extracted npn13G2 devices, which the schematic sets on every one and Magic's netlist cannot carry: the kit's VBIC model with self-heating on has a thermal node that can start at zero current, as the four dummies and the idle pair do, from no valid point (the kit notes say the same of cold and zero-current starts). At the pair's 7.5 uA a unit the self-heating is below 0.1 K.
+
+Fix: `make extracted` writes Magic's netlist from `signoff extract` with selft=0 added to each npn13G2 (scripts/layout/npn_selft.py), and both configurations simulate it (`extracted` of the sense_column cell), after signoff has matched it to the schematic and to Magic's capacitance. With it, ten samples at tt all ran (offset sigma 1.50 mV fast and 1.85 mV low-power). At ff_hot one sample of ten still ended with 'the ramp never flips': its low-power ramp decided more than 2.4 mV away from the first decisions of the bisection, and the extracted column reads a systematic offset of about -2.7 mV in fast mode at ff_hot, from the collectors' unequal coupling to the speed line, the bias line and the emitter.
+
+## Weak reads on one bit-line pair of the drawn column
+
+The split bench on the extracted column at ss_cold without mismatch read 55 to 100 mV at SAE on most reads but 15 to 34 mV on the reads of the fourth bit-line pair whose BLB side discharges. The precharge clock shared a channel track with that bit line over its length, 4.7 fF against some 50 fF, and its rising edge at the start of each read lifted the line that the cell then had to pull down. A free track on each side of the precharge clock cut the coupling to 0.6 fF, and the smallest split rose from 24.0 to 50.3 mV (`signoff sim split --corner ss_cold --samples 0`).
