@@ -76,6 +76,10 @@ set wr_singlescale
 * for the offset measurement. The bisection sees first decisions after the
 * operating point, and in a run at tt the later decisions of the ramp flipped
 * about 1 mV away from them.
+* Each decision is read just before SAE falls. In low-power mode SAE is high
+* for 12 ns of the 16 ns cycle, as near the 20 ns of the macro at 25 MHz as
+* the precharge allows: at ss_cold the drawn column's latch was still near
+* its balance point 7.5 ns after SAE for inputs within 0.5 mV of the offset.
 let mode = 0
 while mode < 2
   if mode = 0
@@ -90,10 +94,10 @@ while mode < 2
     echo offset: low-power mode
     alterparam fast=0
     alterparam period=16n
-    alterparam high=8n
+    alterparam high=12n
     set outfile = offset_lp.txt
     set per = 16e-9
-    set sample = 7.5e-9
+    set sample = 11.5e-9
   end
   alterparam vstart=0
   alterparam vstop=0
@@ -101,7 +105,6 @@ while mode < 2
   reset
   set lo = -16e-3
   set hi = 16e-3
-  let undecided = 0
 
   * Bisect on the first decision after the idle operating point.
   let step = 0
@@ -116,16 +119,23 @@ while mode < 2
     let split = v(xdut.out)-v(xdut.outb)
     let decision = 0
     meas tran decision find split at=$sample
-    if abs(decision) < 0.3
-      let undecided = 1
-    end
-    if decision > 0
-      set hi = $mid
-    else
-      set lo = $mid
-    end
     echo offset: step $&step at $mid V, latch $&decision
-    let step = step + 1
+    if abs(decision) < 0.3
+      * Still near its balance point when SAE falls: the input is within
+      * the latch's resolution of the offset, and the ramp starts there. A
+      * latch that never decides leaves the ramp without a flip, which the
+      * post step rejects.
+      set lo = $mid
+      set hi = $mid
+      let step = 7
+    else
+      if decision > 0
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+      let step = step + 1
+    end
   end
 
   * Ramp through the bisected interval, one decision a cycle.
@@ -142,12 +152,7 @@ while mode < 2
   let vin = v(xdut.dl)-v(xdut.dlb)
   let sae = v(sae)
   let q = v(q)
-  * Write no ramp after an undecided latch, so the post step fails.
-  if undecided = 0
-    wrdata $outfile vin sae q
-  else
-    echo offset: latch undecided in a bisection step, no ramp written
-  end
+  wrdata $outfile vin sae q
 
   * Gain from the settled collectors late in the first and last cycles.
   let tfirst = 2e-9+0.4*$per

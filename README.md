@@ -126,15 +126,18 @@ One sense column is drawn by `scripts/layout/sense_column.py` with gdstk. It rea
 
 The column has two device rows around one routing channel. NMOS devices, the pair, the resistors, the MIM capacitors and the bias npn13G2 devices sit below the channel, and the PMOS devices in one NWell above it. Every terminal is led on its own strap into the channel, Metal2 from below and Metal4 from above, onto one Metal3 track for each net. The ports are labelled on their Metal3 tracks. Substrate and well ties are placed at most 12 um apart along each row. The stages along the column (mux, pair with the precharges and write driver, loads, tail, latch clock, latch, output latch, bias) are listed in `STAGES` at the top of the script, and a device that the schematic adds is drawn in its block's stage without further edits.
 
-The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way.
+The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way. The precharge clock has a free track on each side, because on a shared track it lifted one bit line by some 40 mV at the start of each read.
 
 ![Drawn sense column](doc/sense_column.png)
 
 Build and check the column as follows:
 
     make layout
+    make extracted
     make rules
     signoff run -j 2 signoff/sense_column.toml
+
+`make extracted` has `signoff extract` write Magic's netlist of the column and `scripts/layout/npn_selft.py` copy it with selft=0 on each npn13G2, as the schematic sets on every one. The layout carries no simulation parameter, so Magic's netlist ran the kit's default, self-heating on, and the offset bench then lost its operating point with NaN on every node (doc/failures.md). Both configurations simulate that copy (`extracted` of the sense_column cell), after signoff has matched it to the schematic and compared its capacitance with Magic's. The macro benches use it for all four columns.
 
 `make rules` runs `scripts/layout/check_rules.py`, which measures the latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules on the GDS. signoff/sense_column.toml is the column's configuration of kind analog, with the tt, ss_cold and ff_hot corners of the macro and one row on the column alone, SAE to Q (column_sae_q) against 0.65 ns.
 
@@ -175,7 +178,7 @@ The circuit fault reruns bias_startup at the five corners (about a minute of CPU
 | spice/ | one subcircuit a file; spice/array.sp is typed out by spice/make_array.py |
 | rtl/ | controller and SAE delay chain in SystemVerilog |
 | scripts/ | synthesis script, netlist to SPICE, sizing tables |
-| scripts/layout/ | sense column layout, kit PCells, latch-up and wide-metal rule script |
+| scripts/layout/ | sense column layout, kit PCells, the extracted netlist's npn13G2 setting, latch-up and wide-metal rule script, column picture |
 | scripts/crossings/ | configuration and script of the corner crossings |
 | benches/ | ngspice decks; benches/stim/ is written by python/kudsa13/march.py |
 | python/kudsa13/ | stimuli and measurements |
