@@ -55,7 +55,7 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
    * - 9
      - The simulation plan took 287 CPU-minutes, over CI's limit on two cores.
      - Blocks CI on a small machine.
-     - Not met. The whole sign-off took 321 CPU-minutes (44 minutes on 8 cores), mostly because every reading bench caps its step at 0.25 ns so that the sense latch resolves correctly. The march benches set ``minutes``.
+     - Not met. The CI run of a55ab02 took 330 CPU-minutes (``cpu_budget`` in ``signoff/pending``). The reading benches no longer cap their step. The march benches set ``minutes``.
      - CPU time of every bench in the README.
    * - 10
      - Precharge restarting one gate after CLK falls overlaps the closing word line and pulls a just-written 0 back up.
@@ -80,8 +80,8 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
    * - 14
      - Rows stated on the extracted column were measured on schematics, so 15 fF of layout on the data line would take the split from 45 to 34 mV unseen.
      - Risks access, offset and split.
-     - Not built yet. The sense column gets a configuration of kind analog, and the macro benches must include its extracted netlist and fail without it.
-     - ``extracted_column_*`` rows in ``signoff/pending``.
+     - The drawn column is extracted (Magic's netlist, with the schematic's selft=0 on each npn13G2) and every macro bench and the offset bench simulate it. On it the smallest split with mismatch is 36 mV at ss_cold, the fast access 4.63 ns and the low-power march 65 wrong bits, where the schematic gave 124 mV, 2.34 ns and none (CI runs of a55ab02 and cb1315a).
+     - Every row of ``signoff/kudsa13.toml`` on the extracted column; access_fast, access_lp, march_lp, split and the offset rows in ``signoff/pending``.
    * - 15
      - The macro simulates the controller as synthesised, before placement and routing buffers, so an ordering between wlen and the SAE chain can be lost after routing.
      - Risks split and access after the flow.
@@ -127,7 +127,7 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 21
      - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
      - Risks CI on a small machine.
-     - The node shunts and source stepping are gone. The step cap is not yet raised. The full run of db49f5c took 351 CPU-minutes and 47 minutes on 8 cores. CPU times in the README are user times of single-corner runs.
+     - Not met. The node shunts and source stepping are gone, and every reading bench prints at 0.5 ns or more with no step cap. The CI run of a55ab02 took 330 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 26 to 29 minutes a run. The README lists each bench's time from that run, which is not an idle-machine measurement.
      - The README's table of CPU times.
    * - 22
      - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.
