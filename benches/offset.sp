@@ -76,10 +76,11 @@ set wr_singlescale
 * for the offset measurement. The bisection sees first decisions after the
 * operating point, and in a run at tt the later decisions of the ramp flipped
 * about 1 mV away from them.
-* Each decision is read just before SAE falls. In low-power mode SAE is high
-* for 12 ns of the 16 ns cycle, as near the 20 ns of the macro at 25 MHz as
-* the precharge allows: at ss_cold the drawn column's latch was still near
-* its balance point 7.5 ns after SAE for inputs within 0.5 mV of the offset.
+* Each decision is read 4.0 ns after SAE rises in fast mode and 9.5 ns
+* after in low-power mode, where SAE is high for 12 ns of the 16 ns cycle,
+* as near the 20 ns of the macro at 25 MHz as the precharge allows: at
+* ss_cold the drawn column's latch was still near its balance point 5.5 ns
+* after SAE for inputs within 0.5 mV of the offset.
 let mode = 0
 while mode < 2
   if mode = 0

@@ -55,7 +55,7 @@ The plan of kudsa13 was reviewed before any circuit was designed, and again late
    * - 9
      - The simulation plan took 287 CPU-minutes, over CI's limit on two cores.
      - Blocks CI on a small machine.
-     - Not met. The CI run of a55ab02 took 330 CPU-minutes (``cpu_budget`` in ``signoff/pending``). The reading benches no longer cap their step. The march benches set ``minutes``.
+     - Not met. The CI run of a55ab02 took 330 CPU-minutes (``cpu_budget`` in ``signoff/pending``). No sign-off bench caps its step under 0.5 ns. The march benches set ``minutes``.
      - CPU time of every bench in the README.
    * - 10
      - Precharge restarting one gate after CLK falls overlaps the closing word line and pulls a just-written 0 back up.
@@ -127,7 +127,7 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 21
      - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
      - Risks CI on a small machine.
-     - Not met. The node shunts and source stepping are gone, and every reading bench prints at 0.5 ns or more with no step cap. The CI run of a55ab02 took 330 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 26 to 29 minutes a run. The README lists each bench's time from that run, which is not an idle-machine measurement.
+     - Not met. The node shunts and source stepping are gone, and no sign-off bench caps its step under 0.5 ns; the offset bench still prints at 10 ps. The CI run of a55ab02 took 330 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 26 to 29 minutes a run. The README lists each bench's time from that run, which is not an idle-machine measurement.
      - The README's table of CPU times.
    * - 22
      - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.

@@ -118,7 +118,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The times are those of each single-threaded run in the CI run of commit a55ab02, from the start of its deck to the end of its log, with up to eight runs at a time on the 8-core machine; they are not CPU times measured on an idle machine, which were not taken for this version. The whole CI run took 330 CPU-minutes (user time of `.ci/run` under /usr/bin/time) against the budget of 200, and march_lp, march_fast, offset and split take 95 % of it (`cpu_budget` in `signoff/pending`). Every reading bench prints at 0.5 ns or more with no smaller step cap. The march benches set `minutes` to 30 and 60.
+The times are those of each single-threaded run in the CI run of commit a55ab02, from the start of its deck to the end of its log, with up to eight runs at a time on the 8-core machine; they are not CPU times measured on an idle machine, which were not taken for this version. The whole CI run took 330 CPU-minutes (user time of `.ci/run` under /usr/bin/time) against the budget of 200, and march_lp, march_fast, offset and split take 95 % of it (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
 
 ## Sense column layout
 

@@ -171,11 +171,11 @@ The split bench on the extracted column at ss_cold without mismatch read 55 to 1
 
 ## Low-power reads wrong on the extracted column
 
-With the drawn column in the macro (CI run of commit 26e5a8e), march_lp read 65 bits wrong at ss_cold and 62 at ff_hot, and none at tt, sf_hot and fs_cold; its access was 5.54 ns at tt and 8.73 ns at ss_cold against 5 ns. The first reads of each read pass were right, and the wrong ones either kept Q or moved a bit that should hold. In the offset bench at ss_cold the low-power latch was still undecided 7.5 ns after SAE in every bisection step, and in a one-column bench with a 10 ns low-power cycle the collectors started each read up to 0.3 V above VDD and with the previous read's sign, after the latch reset lifted them through the input pair's gates and the 18 kOhm loads had not yet pulled them back.
+With the drawn column in the macro (CI run of commit 26e5a8e), march_lp read 65 bits wrong at ss_cold and 62 at ff_hot, and none at tt, sf_hot and fs_cold; its access was 5.54 ns at tt and 8.73 ns at ss_cold against 5 ns. The first reads of each read pass were right, and the wrong ones either kept Q or moved a bit that should hold. In the offset bench at ss_cold the low-power latch was still undecided 5.5 ns after SAE, when the bench read it, in every bisection step, and in a one-column bench with a 10 ns low-power cycle the collectors started each read up to 0.3 V above VDD and with the previous read's sign, after the latch reset lifted them through the input pair's gates and the 18 kOhm loads had not yet pulled them back.
 
 | Attempt | Change | Result (extracted column, `signoff sim march_lp`) |
 |---|---|---|
 | 1 | A 3x copy of I2 switched onto the latch tail in low-power mode, so the latch runs on the current of fast mode | ss_cold 75 wrong bits, access 7.63 ns; ff_hot 93 wrong bits, access 3.79 ns. The low-power offset at ss_cold moved to a mean of -4 mV (ten samples). Not adopted. |
 
-The cause is not found. The offset bench now holds SAE high for 12 ns of its 16 ns low-power cycle and reads the decision at 11.5 ns, nearer the macro's 20 ns, and a bisection step that leaves the latch near its balance point ends the bisection there instead of voiding the run; a latch that never decides still leaves the ramp without a flip, which the post step rejects.
+The cause is not found. The offset bench now holds SAE high for 12 ns of its 16 ns low-power cycle and reads the decision 9.5 ns after SAE rises, nearer the macro's 20 ns of SAE, and a bisection step that leaves the latch near its balance point ends the bisection there instead of voiding the run; a latch that never decides still leaves the ramp without a flip, which the post step rejects.
 
