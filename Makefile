@@ -60,6 +60,7 @@ test: all tables
 	$(PYTHON) scripts/layout/check_rules.py build/gds/sense_column.gds
 	$(SIGNOFF) run signoff/kudsa13.toml
 	$(SIGNOFF) run signoff/sense_column.toml
+	$(PYTHON) scripts/cpu_times.py build/signoff/kudsa13 build/signoff/sense_column
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

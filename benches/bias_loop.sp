@@ -37,6 +37,7 @@ while k < modes
   op
   echo replica tail current $&@n.xtail.nsg13_lv_nmos[ids]
   ac dec 20 1k 10g
+  rusage time >> cpu.txt
   let loop = -v(bias)/v(gate)
   let mag = db(loop)
   let phase = 180/pi*cph(loop)

@@ -39,6 +39,7 @@ set wr_singlescale
 save @n.xsense0.xmt.nsg13_lv_nmos[ids] @n.xsense1.xmt.nsg13_lv_nmos[ids]
 save @n.xsense2.xmt.nsg13_lv_nmos[ids] @n.xsense3.xmt.nsg13_lv_nmos[ids]
 run
+rusage time >> cpu.txt
 let itail = @n.xsense0.xmt.nsg13_lv_nmos[ids]+@n.xsense1.xmt.nsg13_lv_nmos[ids]+@n.xsense2.xmt.nsg13_lv_nmos[ids]+@n.xsense3.xmt.nsg13_lv_nmos[ids]
 wrdata startup.waves itail
 .endc

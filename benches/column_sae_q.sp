@@ -62,6 +62,7 @@ cq q 0 10f
 .control
 set num_threads=1
 run
+rusage time >> cpu.txt
 let middle = v(vdd)[0]/2
 set middle = "$&middle"
 

@@ -13,6 +13,7 @@ set wr_singlescale
 .include benches/stim/cells.saves
 save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd)
 run
+rusage time >> cpu.txt
 
 * average over the last four cycles
 meas tran iavg avg i(vdd) from=160n to=320n

@@ -20,6 +20,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.wlen) v(xdut.sae)
 save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 run
+rusage time >> cpu.txt
 
 * write waves and end values for the post step
 let wlen = v(xdut.wlen)

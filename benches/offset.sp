@@ -117,6 +117,7 @@ while mode < 2
     alter vdlx dc=$&half
     alter vdlmx dc=$&nhalf
     tran 10p $sample 0 0.5n
+    rusage time >> cpu.txt
     let split = v(xdut.out)-v(xdut.outb)
     let decision = 0
     meas tran decision find split at=$sample
@@ -139,17 +140,45 @@ while mode < 2
     end
   end
 
-  * Ramp through the bisected interval, one decision a cycle.
-  let start = ($lo+$hi)/2-2.4e-3
-  let stop = start+4.8e-3
-  set start = "$&start"
-  set stop = "$&stop"
-  alterparam vstart=$start
-  alterparam vstop=$stop
-  alterparam cycles=13
-  reset
-  let tramp = 2e-9+13*$per
-  tran 10p $&tramp 0 0.5n
+  * Ramp through the bisected interval, one decision a cycle. In
+  * low-power mode at ff_hot the first decision after the operating point
+  * can sit 3 mV or more from the later ones, so a ramp whose second and
+  * last decisions agree moves by 4.4 mV towards the flip, at most three
+  * times.
+  let centre = ($lo+$hi)/2-2.4e-3
+  set start = "$&centre"
+  set moves = 0
+  while $moves lt 4
+    let stop = $start + 4.8e-3
+    set stop = "$&stop"
+    alterparam vstart=$start
+    alterparam vstop=$stop
+    alterparam cycles=13
+    reset
+    let tramp = 2e-9+13*$per
+    tran 10p $&tramp 0 0.5n
+    rusage time >> cpu.txt
+    let tsecond = 2*$per + 1.7e-9
+    let tend = 13*$per + 1.7e-9
+    meas tran qsecond find v(q) at=$&tsecond
+    meas tran qend find v(q) at=$&tend
+    let flipped = (qsecond gt 0.5) ne (qend gt 0.5)
+    let next = $moves + 1
+    if flipped
+      let next = 4
+    else
+      if $moves lt 3
+        echo offset: no flip on the ramp from $start V, moving it
+      end
+      if qend gt 0.5
+        let centre = $start - 4.4e-3
+      else
+        let centre = $start + 4.4e-3
+      end
+      set start = "$&centre"
+    end
+    set moves = "$&next"
+  end
   let vin = v(xdut.dl)-v(xdut.dlb)
   let sae = v(sae)
   let q = v(q)

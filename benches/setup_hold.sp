@@ -15,6 +15,7 @@ set wr_singlescale
 .include benches/stim/cells.saves
 save v(clk) v(q0) v(q1) v(q2) v(q3)
 run
+rusage time >> cpu.txt
 
 * write waves and end values for the post step
 wrdata march.waves v(clk) v(q0) v(q1) v(q2) v(q3)

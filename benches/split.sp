@@ -15,6 +15,7 @@ save v(clk) v(xdut.sae)
 save v(xdut.xcol0.dl) v(xdut.xcol0.dlb) v(xdut.xcol1.dl) v(xdut.xcol1.dlb)
 save v(xdut.xcol2.dl) v(xdut.xcol2.dlb) v(xdut.xcol3.dl) v(xdut.xcol3.dlb)
 run
+rusage time >> cpu.txt
 
 * write waves and end values for the post step
 let sae = v(xdut.sae)

@@ -116,6 +116,7 @@ foreach line bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 
 end
 echo "standby: transient to 300 ns"
 run
+rusage time >> cpu.txt
 
 * average once the bias has shut down
 meas tran iavg avg i(vdd) from=200n to=300n

@@ -15,4 +15,12 @@ xdat_dl dl_m din_b vss vss sg13_lv_nmos w=1u l=0.13u
 xen_dlb dlb wden dlb_m vss sg13_lv_nmos w=1u l=0.13u
 xdat_dlb dlb_m din vss vss sg13_lv_nmos w=1u l=0.13u
 
+* data-line keeper
+* Each side's PMOS holds the other line at VDD once this one has fallen by a
+* threshold, far beyond the split at SAE, so sensing never sees it. A
+* low-power read discharges one line fully, and the other then stays inside
+* the pair's input range whatever couples onto it.
+xkeep_dl dl dlb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xkeep_dlb dlb dl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
 .ends

@@ -35,8 +35,8 @@ PAIR_TAP_AFTER = {-1, 2, 5}
 
 # Line offsets from the unit centres. The sides swap places in the second row,
 # so that each side has one line next to the units' substrate ring.
-PAIR_LINES = [{"a:c": 1.8, "b:c": 2.4, "a:e": 0.0, "a:b": -1.9, "b:b": -2.5},
-              {"a:c": 2.4, "b:c": 1.8, "a:e": 0.0, "a:b": -2.5, "b:b": -1.9}]
+PAIR_LINES = [{"a:c": 1.8, "b:c": 2.4, "a:e": 0.0, "a:b": -1.9, "b:b": -3.1},
+              {"a:c": 2.4, "b:c": 1.8, "a:e": 0.0, "a:b": -3.1, "b:b": -1.9}]
 PAIR_EXITS = {"a:c": (1, 1.5), "b:c": (1, 2.1), "a:e": (1, 2.7), "a:b": (4, -1.5), "b:b": (4, -2.1)}
 
 # Stages along the column, each a list of sections that share both rows. A
@@ -65,10 +65,10 @@ MATCHED = [["xsense_xrsa", "xsense_xrla", "~xsense_xrlb", "~xsense_xrsb"],
 # Nets on the tracks nearest the lower row, in this order: the tail gate
 # first, then each differential pair between neighbours that are alike or
 # static, so that both sides of a pair couple alike. An empty name keeps a
-# track free along the whole channel: the precharge clock has one on each
-# side, since 4.7 fF from it onto one bit line, on a shared track, cut the
-# split of the reads on that line from about 60 to 20 mV.
-TRACK_GROUPS = [["xsense_tg", "vss", "dl", "dlb", "vdd", "xsense_pa", "outb", "xsense_clk", "out", "xsense_pb",
+# track free along the whole channel. The data lines have a supply track
+# between them, because a full-swing read on one dragged the other 0.34 V
+# down through 21 fF, below the pair's input range (doc/failures.md).
+TRACK_GROUPS = [["xsense_tg", "", "dl", "vss", "dlb", "", "vdd", "xsense_pa", "outb", "xsense_clk", "out", "xsense_pb",
                  "speed", "xsense_ca", "xsense_cb", "stby", "", "pre_b", ""]]
 
 
@@ -517,9 +517,12 @@ def main():
     # clock couples alike into both sides, then pack the rest left to right.
     ends = []
     for group in TRACK_GROUPS:
-        for net in filter(spans.__contains__, group):
-            tracks[net] = len(ends)
-            ends.append([spans[net]])
+        for net in group:
+            if not net:
+                ends.append([(-math.inf, math.inf)])
+            elif net in spans:
+                tracks[net] = len(ends)
+                ends.append([spans[net]])
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
         if net in tracks:
             continue

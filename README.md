@@ -14,9 +14,9 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
     v        v       v        v      v                          |
 +--------------------------------------------------------------+-+
 | sense column x4: precharge and equaliser (4 BL pairs, DL),   |
-| 4:1 mux, write driver, npn13G2 pair on DL/DLB, switched rppd |
-| loads, triode NMOS tail, replica bias, CMOS latch on a copy  |
-| of the bias current, SR latch                                |
+| 4:1 mux, write driver and DL keeper, npn13G2 pair on DL/DLB, |
+| switched rppd loads, triode NMOS tail, replica bias, CMOS    |
+| latch on a copy of the bias current, SR latch                |
 +------------------------------+--------------------------------+
                                Q[3:0]
 ```
@@ -126,7 +126,7 @@ One sense column is drawn by `scripts/layout/sense_column.py` with gdstk. It rea
 
 The column has two device rows around one routing channel. NMOS devices, the pair, the resistors, the MIM capacitors and the bias npn13G2 devices sit below the channel, and the PMOS devices in one NWell above it. Every terminal is led on its own strap into the channel, Metal2 from below and Metal4 from above, onto one Metal3 track for each net. The ports are labelled on their Metal3 tracks. Substrate and well ties are placed at most 12 um apart along each row. The stages along the column (mux, pair with the precharges and write driver, loads, tail, latch clock, latch, output latch, bias) are listed in `STAGES` at the top of the script, and a device that the schematic adds is drawn in its block's stage without further edits.
 
-The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way. The precharge clock has a free track on each side, because on a shared track it lifted one bit line by some 40 mV at the start of each read.
+The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way. The data lines have a VSS track between them and a free track outside each, and the pair's two base lines are 1.2 um apart, so the two lines share 6.8 fF instead of 21 fF. With 21 fF a low-power read, which pulls one line to 0 V, dragged the other below the pair's input range (doc/failures.md). The precharge clock has a free track on each side, because on a shared track it lifted one bit line by some 40 mV at the start of each read.
 
 ![Drawn sense column](doc/sense_column.png)
 
@@ -145,7 +145,7 @@ Build and check the column as follows:
 |---|---|
 | KLayout DRC (signoff) | no violation |
 | LVS (signoff) | circuits match; the 5 fF data-line estimates left the schematic, since ideal capacitors fail LVS |
-| Size | 282.4 x 59.1 um (16,695 um2) |
+| Size | 282.4 x 61.1 um (17,260 um2) |
 | Extracted wiring capacitance | 680 fF |
 | LU.b (own script) | farthest N+ point 11.3 um from a tie |
 | Wide-metal spacing (own script) | no violation on Metal1 to Metal5, no TopMetal2 |

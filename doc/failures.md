@@ -165,17 +165,48 @@ With the offset bench on the whole extracted column, one sample in ten at tt fai
 
 Fix: `make extracted` writes Magic's netlist from `signoff extract` with selft=0 added to each npn13G2 (scripts/layout/npn_selft.py), and both configurations simulate it (`extracted` of the sense_column cell), after signoff has matched it to the schematic and to Magic's capacitance. With it, ten samples at tt all ran (offset sigma 1.50 mV fast and 1.85 mV low-power). At ff_hot one sample of ten still ended with 'the ramp never flips': its low-power ramp decided more than 2.4 mV away from the first decisions of the bisection, and the extracted column reads a systematic offset of about -2.7 mV in fast mode at ff_hot, from the collectors' unequal coupling to the speed line, the bias line and the emitter.
 
+With the column of attempt 3 under "Split under 40 mV at ss_cold on the drawn column", four of eleven samples at ff_hot still gave no value, each in low-power mode. There the first decision after the operating point sat 3 to 5 mV below the decisions of the ramp, so the bisection put the ramp where every decision came out alike. The bench now moves a ramp whose second and last decisions agree by 4.4 mV towards the flip, at most three times, and ten of the eleven samples gave a value. The eleventh flipped twice, because the first decision of the moved ramp, again the first after an operating point, came out the other way. The first low-power read after an idle spell may therefore see a few mV more offset at ff_hot than the ramp reports. This is not measured on the macro.
+
 ## Weak reads on one bit-line pair of the drawn column
 
-The split bench on the extracted column at ss_cold without mismatch read 55 to 100 mV at SAE on most reads but 15 to 34 mV on the reads of the fourth bit-line pair whose BLB side discharges. The precharge clock shared a channel track with that bit line over its length, 4.7 fF against some 50 fF, and its rising edge at the start of each read lifted the line that the cell then had to pull down. A free track on each side of the precharge clock cut the coupling to 0.6 fF, and the smallest split rose from 24.0 to 50.3 mV (`signoff sim split --corner ss_cold --samples 0`).
+The split bench on the extracted column at ss_cold without mismatch read 55 to 100 mV at SAE on most reads but 15 to 34 mV on the reads of the fourth bit-line pair whose BLB side discharges. The precharge clock shared a channel track with that bit line over its length, 4.7 fF against some 50 fF, and its rising edge at the start of each read lifted the line that the cell then had to pull down. Moving the precharge clock cut the coupling to 0.6 fF, and the smallest split rose from 24.0 to 50.3 mV (`signoff sim split --corner ss_cold --samples 0`). That change was meant to put a free track on each side of the clock, but the layout script dropped empty names from `TRACK_GROUPS` until the next change below, so the clock only moved to another neighbour. The script now keeps an empty name as a track that nothing else takes.
 
 ## Low-power reads wrong on the extracted column
 
-With the drawn column in the macro (CI run of commit 26e5a8e), march_lp read 65 bits wrong at ss_cold and 62 at ff_hot, and none at tt, sf_hot and fs_cold; its access was 5.54 ns at tt and 8.73 ns at ss_cold against 5 ns. The first reads of each read pass were right, and the wrong ones either kept Q or moved a bit that should hold. In the offset bench at ss_cold the low-power latch was still undecided 5.5 ns after SAE, when the bench read it, in every bisection step, and in a one-column bench with a 10 ns low-power cycle the collectors started each read up to 0.3 V above VDD and with the previous read's sign, after the latch reset lifted them through the input pair's gates and the 18 kOhm loads had not yet pulled them back.
+With the drawn column in the macro (CI run of commit 26e5a8e), march_lp read 65 bits wrong at ss_cold and 62 at ff_hot, and none at tt, sf_hot and fs_cold; its access was 5.54 ns at tt and 8.73 ns at ss_cold against 5 ns. The first reads of each read pass were right, and the wrong ones either kept Q or moved a bit that should hold.
 
-| Attempt | Change | Result (extracted column, `signoff sim march_lp`) |
+Cause. The march at ss_cold, rerun with the sense amplifier's nodes saved (extracted beside schematic), showed it. A low-power read leaves the word line open for the whole of the 20 ns SAE, so the cell pulls its data line to 0 V. On the drawn column the data lines shared neighbouring channel tracks, 21 fF between them, and the falling line dragged the other from 1.08 V down to 0.74 V. The pair's emitter follows the higher base, so it fell to 5 mV, the triode tail lost its drain voltage and the pair carried almost no current. The collectors then stood 1 to 20 mV apart when the latch clock rose, often with the wrong sign, against 190 mV on the schematic, whose other data line stayed at 1.03 V with the emitter at 0.29 V. In fast mode SAE comes before the lines have moved far, so the fast march read correctly.
+
+| Attempt | Change | Result (extracted column, march_lp, no mismatch) |
 |---|---|---|
 | 1 | A 3x copy of I2 switched onto the latch tail in low-power mode, so the latch runs on the current of fast mode | ss_cold 75 wrong bits, access 7.63 ns; ff_hot 93 wrong bits, access 3.79 ns. The low-power offset at ss_cold moved to a mean of -4 mV (ten samples). Not adopted. |
+| 2 | The layout of attempt 1 under "Split under 40 mV at ss_cold on the drawn column", 6.5 fF between the data lines | 0 wrong bits at ss_cold and at ff_hot, access 7.99 and 4.09 ns. The other data line still fell to 0.84 V at ss_cold, with the emitter at 64 mV. |
+| 3 | A data-line keeper in the write driver, two cross-coupled 0.3/0.13 um PMOS devices that each hold the other line at VDD once their own line has fallen by a threshold, with the layout of attempt 2 of that section | 0 wrong bits at ss_cold and at ff_hot, access 7.90 and 4.09 ns. The other data line returns to 1.07 V and the emitter to 0.29 V at ss_cold, as on the schematic. Adopted, with the layout of attempt 3 of that section, which read 0 wrong bits at ss_cold (access 7.89 ns, run with trtol 7). |
 
-The cause is not found. The offset bench now holds SAE high for 12 ns of its 16 ns low-power cycle and reads the decision 9.5 ns after SAE rises, nearer the macro's 20 ns of SAE, and a bisection step that leaves the latch near its balance point ends the bisection there instead of voiding the run; a latch that never decides still leaves the ramp without a flip, which the post step rejects.
+The keeper stays off while the split is below a PMOS threshold, so the fast-mode sensing and the offset do not see it, and it draws no current while both lines are at VDD. The low-power access at ss_cold is still over its 5 ns (access_lp, pending).
 
+The offset bench holds SAE high for 12 ns of its 16 ns low-power cycle and reads the decision 9.5 ns after SAE rises, nearer the macro's 20 ns of SAE, and a bisection step that leaves the latch near its balance point ends the bisection there.
+
+## Split under 40 mV at ss_cold on the drawn column
+
+With the drawn column the smallest split at ss_cold with mismatch was 36.0 mV (CI run of commit a55ab02) against 40 mV, where the schematic column gave 124 mV. The data lines carried 21 fF between them on neighbouring channel tracks, and a cell pulling one line down dragged the floating other one with it. The split bench reads 64 splits in each of three samples, and the smallest sits about three standard deviations of the cell mismatch below their mean. A change to the column's device list or layout also deals the fixed-seed mismatch draws to other devices, so single reads move by 10 to 15 mV between two netlists and only the mean and spread compare.
+
+| Attempt | Change (layout of the drawn column) | Result (`signoff sim split --corner ss_cold --samples 3`, 192 splits) |
+|---|---|---|
+| 1 | VDD and VSS tracks on both sides of dl, dlb beside VSS, a free track between the collectors, and the two collector and two base lines of the pair 1.2 um apart; 6.5 fF between the data lines | mean 80.0 mV, standard deviation 13.6 mV, smallest 44.5 mV. The offset at ff_hot moved to a mean of about -7 mV in fast mode (eleven samples), from a collector line that now ran 1.4 um from the other side's base line. Not adopted. |
+| 2 | A free track, dl, VSS, dlb and a free track, the collectors as before, and the data-line keeper of the next section; 11 fF between the data lines | mean 74.3 mV, deviation 14.2 mV, smallest 32.7 mV. Offset at ff_hot: mean -1.3 mV in fast mode. |
+| 3 | As 2, with the pair's two base lines 1.2 um apart; 6.8 fF between the data lines | mean 79.7 mV, deviation 15.2 mV, smallest 35.2 mV. Offset at ff_hot: mean -1.4 mV in fast mode, ten of eleven samples measured. Adopted, with the keeper. |
+
+The split is still under its limit (split, pending). Its mean sits near 80 mV at ss_cold and the cell mismatch spreads it by 14 to 15 mV, so the row needs a mean near 90 mV: a later fast SAE tap at ss_cold, which the fast access cannot spare, or a larger cell read current.
+
+## Sign-off over its CPU budget
+
+All of sign-off took 308 to 330 CPU-minutes in the CI runs of commits a55ab02 and cf0f4dd against 200, and a march run 11 to 29 CPU-minutes against 10. The two marches take 200 of it, offset and split about 58 each.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Print step 0.5 ns in the macro benches (1 ns in low-power mode) instead of 50 ps | march_fast at tt 13.4 CPU-minutes, from more than 20. Adopted. |
+| 2 | reltol 2e-3 instead of 1e-3 | march_fast read inverted data at ff_hot and fs_cold (93 wrong bits at ff_hot). Not adopted. |
+| 3 | march_lp with trtol 7 instead of 1, on the drawn column with the data-line keeper (`signoff sim`, ngspice's own analysis time) | ss_cold 17.5 CPU-minutes against about 27, 0 wrong bits, access 7.89 ns; ff_hot stopped at 922 ns with 'timestep too small' on a column select. Not adopted. |
+
+Each bench now appends ngspice's own analysis time to cpu.txt in its run folder, and `scripts/cpu_times.py`, which `make test` runs after sign-off, sums them for each bench.
