@@ -210,3 +210,23 @@ All of sign-off took 308 to 330 CPU-minutes in the CI runs of commits a55ab02 an
 | 3 | march_lp with trtol 7 instead of 1, on the drawn column with the data-line keeper (`signoff sim`, ngspice's own analysis time) | ss_cold 17.5 CPU-minutes against about 27, 0 wrong bits, access 7.89 ns; ff_hot stopped at 922 ns with 'timestep too small' on a column select. Not adopted. |
 
 Each bench now appends ngspice's own analysis time to cpu.txt in its run folder, and `scripts/cpu_times.py`, which `make test` runs after sign-off, sums them for each bench.
+
+## Timestep stops on the extracted column are solver breakdowns
+
+On the extracted column, idd_lp at tt stopped at 125.28 ns with 'timestep too small' on the tail bias's replica npn13G2 (xq1) of column 0, and the split bench with mismatch stopped at 117.44 ns in sf_hot sample 2 on the column select col1 (`signoff sim`, commit f6a816e). The split's fs_cold samples 1 and 3 are not transient stops. Their operating point fails in dynamic and true gmin stepping, source stepping and the transient start alike.
+
+At the idd_lp stop the bias loop was quiet (bias at 0.570 V, er and c1 moving by a few millivolts a step). The low-power latch clock had risen at 123.9 ns, and the output latches of all four columns were switching, with set rising in columns 0 and 3 and rst in columns 1 and 2. At the split stop the precharge had restarted, col1 was falling and col2 rising, and the latch reset was lifting out and outb in all four columns. No floating node, device discontinuity or loop that alternates between states showed in the waveforms, and the runs that got through look the same at those times.
+
+No fault of the circuit was found. Once a step is rejected there, the solver divides the step by eight down to 5e-21 s without converging again, and the element it names changes from run to run (xq1, a pair unit, the controller's a_q_1 or an inner node of the SAE gate). ngspice's OSDI interface evaluates its devices (PSP and the r3_cmc resistors) at the last iterate with no predicted start, so after a rejected step they start from the failed iterate. This may be why no smaller step recovers, and it has not been tested. The attempts below are diagnostics on copies of the decks, and none is in the design.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | 1 aF more on the pre_b wire estimate | idd_lp ran through 125.28 ns for 1, 2, 3, 4 and 5 aF. Split sample 2 ran through 117.44 ns for 1 and 2 aF. |
+| 2 | 1 aF more on the SAE wire estimate | idd_lp stopped at the same 125.28 ns |
+| 3 | 1 pS from every node to ground (the rshunt option) | idd_lp ran to the end |
+| 4 | 1 pS on the seven floating resistor-body nets of each column, then on every net of the four columns | both stopped at the same 125.28 ns |
+| 5 | 1 pS on the inner nets of the controller's AND gates | ran through, but every node was within 1.6 mV of the stopped run at 125.28 ns |
+| 6 | Up to 1000 Newton iterations a step | stopped at the same 125.28 ns |
+| 7 | One extracted column alone, quiet in low-power mode under a 20 ps step cap | stopped at six of seven pwl breakpoints naming xq1, where the schematic column and the extracted column without its capacitances ran through. With the replica and reference bases at 0.8 V, so that neither npn13G2 saturates, it still stopped, naming xq2 or a select source. Under caps of 5 ps, 10 ps and 50 ps to 0.5 ns it ran through. |
+
+The stop therefore follows the exact sequence of steps, not a state of the circuit. The operating-point failures at fs_cold stayed with nodesets in place of the cell presets, without the four load flops, with the output latches' qb preset as well, with the floating resistor bodies tied down, and with 1 pS from every node. The tail bias alone (30 mismatch seeds) and one extracted column alone (16 seeds) find their operating point at fs_cold, so the failing point is the whole macro's. Both stand open.
