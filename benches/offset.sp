@@ -77,10 +77,12 @@ set wr_singlescale
 * operating point, and in a run at tt the later decisions of the ramp flipped
 * about 1 mV away from them.
 * Each decision is read 4.0 ns after SAE rises in fast mode and 9.5 ns
-* after in low-power mode, where SAE is high for 12 ns of the 16 ns cycle,
-* as near the 20 ns of the macro at 25 MHz as the precharge allows: at
+* after in low-power mode, where SAE is high for 12 ns of a 24 ns cycle: at
 * ss_cold the drawn column's latch was still near its balance point 5.5 ns
-* after SAE for inputs within 0.5 mV of the offset.
+* after SAE for inputs within 0.5 mV of the offset. The low-power latch
+* clock falls some 3.5 ns after SAE at ss_cold, and with 4 ns of SAE low
+* the collectors still carried the last decision's reset kick at the next
+* SAE, so the ramp's decisions followed each other over several mV.
 let mode = 0
 while mode < 2
   if mode = 0
@@ -94,10 +96,10 @@ while mode < 2
   else
     echo offset: low-power mode
     alterparam fast=0
-    alterparam period=16n
+    alterparam period=24n
     alterparam high=12n
     set outfile = offset_lp.txt
-    set per = 16e-9
+    set per = 24e-9
     set sample = 11.5e-9
   end
   alterparam vstart=0
@@ -117,7 +119,6 @@ while mode < 2
     alter vdlx dc=$&half
     alter vdlmx dc=$&nhalf
     tran 10p $sample 0 0.5n
-    rusage time >> cpu.txt
     let split = v(xdut.out)-v(xdut.outb)
     let decision = 0
     meas tran decision find split at=$sample
@@ -140,11 +141,13 @@ while mode < 2
     end
   end
 
-  * Ramp through the bisected interval, one decision a cycle. In
-  * low-power mode at ff_hot the first decision after the operating point
-  * can sit 3 mV or more from the later ones, so a ramp whose second and
-  * last decisions agree moves by 4.4 mV towards the flip, at most three
-  * times.
+  * The analysis time adds up over the steps until the next reset.
+  rusage time >> cpu.txt
+
+  * Ramp through the bisected interval, one decision a cycle. The first
+  * decision after an operating point can sit a few mV from the later ones,
+  * so a ramp whose second and last decisions agree moves by 4.4 mV towards
+  * the flip, at most three times.
   let centre = ($lo+$hi)/2-2.4e-3
   set start = "$&centre"
   set moves = 0

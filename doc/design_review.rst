@@ -132,7 +132,7 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 22
      - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.
      - Blocks standby_current.
-     - Not fixed. The standby bench now prints each block's share: at ff_hot the controller takes 0.423 uA, the array 0.399, the four columns 0.231 and the decoder 0.128, 1.181 uA in all. A bitcell pull-up of L 0.4 um saves 0.067 uA but lowers the read noise margin at ff_hot from 181 to 145 mV and was not verified at every corner, so it is not adopted.
+     - Not fixed. The standby bench prints each block's share: at ff_hot the controller takes 0.415 uA, the array 0.399, the four columns 0.225 and the decoder 0.128, 1.167 uA in all. Three attempts reach 1.124, 1.057 and 1.031 uA, and each weakens another figure, so none is adopted (design failures, standby current over its limit).
      - ``standby`` at ff_hot; ``standby_current`` in ``signoff/pending``.
    * - 23
      - The tails conduct for the whole high phase, so in low-power mode each tail runs for 20 ns a read.

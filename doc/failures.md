@@ -56,7 +56,17 @@ With mismatch, gmin stepping of the split bench failed after about 6 CPU-minutes
 
 ## Standby current over its limit
 
-standby gives 1.196 uA at ff_hot against 1 uA (schematic, `signoff sim ... standby --corner ff_hot`). The array_leak bench gives 0.40 uA for the array and 0.13 uA for the decoder at ff_hot, so about 0.67 uA comes from the controller's kit cells and the four sense columns. No change has been tried yet. The bitcell L and the controller's cell count are the levers.
+standby gave 1.167 uA at ff_hot against 1 uA on the extracted column (`signoff sim ... standby --corner ff_hot`). The current of every transistor at the end of that run puts 0.41 uA in the controller's kit cells (16 to 21 nA in each of the 14 input latches, 61 nA in the five delay cells), 0.29 uA in the bitcells, 0.11 uA in the access devices that hang on the precharged bit lines, 0.13 uA in the decoder (51 nA of it in the word-line drivers' PMOS) and 0.23 uA in the four columns. In the columns it sits in PMOS at L 0.13 um on the read path (latch clock driver, output latch) and in the 4 um NMOS of the tail bias, which leak about 7 nA/um at ff_hot with their gates at ground. An sg13_lv NMOS leaks least at L 0.13 um (1.9 nA/um, against 5.4 at 0.2 um and 13 at 0.5 um), so a longer NMOS is no lever, while a PMOS at 0.2 um leaks a quarter of one at 0.13 um. The latches leak 15 to 22 nA in every state of their inputs, so parking them gains nothing.
+
+Each attempt builds on the one before. The access times are compared with the same deck without the change, which gave 2.135 ns at ff_hot and 4.633 ns at ss_cold. Those two runs, the 10 us figure of attempt 1 and attempt 1 alone at ss_cold come from the decks that `signoff sim` wrote, edited in one line and rerun with ngspice.
+
+| Attempt | Change | Result (extracted column, `signoff sim`) |
+|---|---|---|
+| 1 | The controller parks the precharge off while it holds STBY (the precharge release gate becomes an a21o with stby_q), so the bit lines float. The standby bench runs 10 us, because the floating lines settle over microseconds. | standby at ff_hot 1.124 uA: controller 0.409, array 0.370 (bit lines 0.080), columns 0.217, decoder 0.128. Averaged at 200 to 300 ns it read 1.089 uA while the lines were still discharging. The precharge PMOS leak 2.3 to 2.5 nA a line into the floating lines and keep them near VDD. march_fast 0 wrong bits at ff_hot and ss_cold, but access 2.141 and 4.646 ns, the reads moving by -39 to +122 ps at ss_cold. |
+| 2 | As 1, with the bitcell pull-up at L 0.4 um instead of 0.2 um | standby 1.057 uA (array 0.303). DC sweeps of one cell give a read noise margin of 213, 255, 144, 206 and 223 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, against 231, 257, 181, 224 and 241 mV, and a hold margin 2 to 27 mV lower. The cell flips at a bit-line level 40 to 88 mV higher, but in column_rw the written node takes longer to reach 90 % of VDD, 0.89 to 2.27 ns against 0.61 to 1.19 ns over the five corners, with no cell error and the same read current. march_fast 0 wrong bits at ff_hot (2.141 ns) and ss_cold (4.647 ns), mode_change 0 wrong bits at sf_hot. |
+| 3 | As 2, with a 1/0.13 um NMOS under the sources of the three n2 mirrors of the tail bias, opened in standby. The column was redrawn (282.4 to 286.2 um long, DRC and LVS clean). | standby 1.031 uA (columns 0.192). march_fast 0 wrong bits at ff_hot (2.140 ns), mode_change 0 wrong bits, bias_loop met at all five corners and bias_startup at four. At fs_cold bias_startup stopped 92 ns into standby with 'timestep too small' on a pair npn13G2, and ran through without the switch. The mirrors' common source floats in standby. |
+
+No attempt reaches the limit, and each weakens something else, so none is in the design. Attempt 1 slows the worst read at ss_cold by 14 ps, attempt 2 costs read noise margin and write time, and attempt 3 stops a bias start-up run. What remains is at the kit's own leakage for its size: the latches, the cells' pull-down and access devices, and the precharge PMOS that feed the floating lines. Attempt 3 could come back with the mirrors' source pulled to VDD in standby instead of left open, which adds a device to each column. The other levers were not tried because each would weaken another row. PMOS at L 0.2 um in the latch clock driver and the output latch would slow SAE to Q, a header on the word-line drivers would slow the word line, and a thick-oxide pull-up in the bitcell drops the read noise margin at ff_hot to 115 mV in the same DC sweep.
 
 ## Timestep too small in the marches
 
@@ -165,7 +175,14 @@ With the offset bench on the whole extracted column, one sample in ten at tt fai
 
 Fix: `make extracted` writes Magic's netlist from `signoff extract` with selft=0 added to each npn13G2 (scripts/layout/npn_selft.py), and both configurations simulate it (`extracted` of the sense_column cell), after signoff has matched it to the schematic and to Magic's capacitance. With it, ten samples at tt all ran (offset sigma 1.50 mV fast and 1.85 mV low-power). At ff_hot one sample of ten still ended with 'the ramp never flips': its low-power ramp decided more than 2.4 mV away from the first decisions of the bisection, and the extracted column reads a systematic offset of about -2.7 mV in fast mode at ff_hot, from the collectors' unequal coupling to the speed line, the bias line and the emitter.
 
-With the column of attempt 3 under "Split under 40 mV at ss_cold on the drawn column", four of eleven samples at ff_hot still gave no value, each in low-power mode. There the first decision after the operating point sat 3 to 5 mV below the decisions of the ramp, so the bisection put the ramp where every decision came out alike. The bench now moves a ramp whose second and last decisions agree by 4.4 mV towards the flip, at most three times, and ten of the eleven samples gave a value. The eleventh flipped twice, because the first decision of the moved ramp, again the first after an operating point, came out the other way. The first low-power read after an idle spell may therefore see a few mV more offset at ff_hot than the ramp reports. This is not measured on the macro.
+With the column of attempt 3 under "Split under 40 mV at ss_cold on the drawn column", four of eleven samples at ff_hot and four of thirty at ss_cold still gave no value, each in low-power mode. The low-power latch clock falls some 3.5 ns after SAE at ss_cold, and the bench's 16 ns cycle left SAE low for 4 ns, so the latch reset had only just kicked the collectors when the next SAE came. Each decision then leaned towards the one before it: at ss_cold sample 6 a ramp read 1 throughout from -9.5 mV up and 0 throughout from -13.9 mV up, and the first decision after the operating point, which the bisection uses, sat 3 to 5 mV from the later ones.
+
+| Attempt | Change | Result (`signoff sim offset`) |
+|---|---|---|
+| 1 | A ramp whose second and last decisions agree moves by 4.4 mV towards the flip, at most three times | ff_hot: ten of eleven samples measured. ss_cold: 26 of 30; two ramps moved back and forth between two starting points and one flipped twice. |
+| 2 | As 1, with a 24 ns low-power cycle, SAE high for 12 ns and low for 12 ns | every sample measured, 30 of 30 at ss_cold and 11 of 11 at ff_hot, and no ramp moved. Sigma at ss_cold 1.37 mV fast and 2.06 mV low-power, at ff_hot 2.69 and 3.76 mV over the eleven samples. |
+
+The bench keeps both. The ramp's low-power decisions now come 12 ns apart, nearer the macro's 20 ns at 25 MHz.
 
 ## Weak reads on one bit-line pair of the drawn column
 
