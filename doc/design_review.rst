@@ -127,7 +127,7 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 21
      - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
      - Risks CI on a small machine.
-     - Not met. The node shunts and source stepping are gone, and no sign-off bench caps its step under 0.5 ns; the offset bench still prints at 10 ps. The CI run of a55ab02 took 330 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 26 to 29 minutes a run. The README lists each bench's time from that run, which is not an idle-machine measurement.
+     - Not met. The node shunts and source stepping are gone, and no sign-off bench caps its step under 0.5 ns; the offset bench still prints at 10 ps. The CI run of fc7f484 took 320 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 25 to 29 minutes a run, and trtol 7 in march_lp stopped at ff_hot. Each bench now records ngspice's own analysis time, and the README lists it for each bench from that run, eight runs at a time, not on an idle machine.
      - The README's table of CPU times.
    * - 22
      - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.
@@ -137,5 +137,5 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 23
      - The tails conduct for the whole high phase, so in low-power mode each tail runs for 20 ns a read.
      - Risks supply_current_lp_stretch.
-     - Not changed yet.
-     - ``idd_lp`` at tt.
+     - Not changed. A tail stopped by a NAND of SAE, out and outb gave 0.146 mA against 0.158 mA in idd_lp at tt on the extracted column, but it delayed the tail's start and the fast access at ss_cold by 0.25 ns, so it is not adopted (design failures, supply current over its limit after the data-line keeper).
+     - ``idd_lp`` at tt; ``supply_current_lp_stretch`` in ``signoff/pending``.

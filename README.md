@@ -23,29 +23,29 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), and the controller, decoder and array from their schematics with the estimated wire loads marked in the SPICE. The extracted figures below come from the CI run of commit a55ab02 (`.ci/run` on a clean clone with an empty HOME, which ended SIGNOFF OPEN for both configurations, 330 CPU-minutes and 44 minutes on 8 cores), the schematic figures from the CI run of commit cb1315a, the last one before the drawn column entered the macro. The later commits change documents and `signoff/pending` only.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), and the controller, decoder and array from their schematics with the estimated wire loads marked in the SPICE. The extracted figures below come from the CI run of commit fc7f484 (`.ci/run` on a clean clone with an empty HOME), whose column is the one in this version: it added the data-line keeper and the shielded data lines. That run ended SIGNOFF FAIL for kudsa13 only because supply_current, missed for the first time, was not yet in `signoff/pending`; the rows are the same in the final CI run, which the closing note of the issue names. The schematic figures come from the CI run of commit cb1315a, the last one before the drawn column entered the macro.
 
 | Row | Limit | Extracted column, worst | Schematic column, worst | Status |
 |---|---|---|---|---|
 | march_typical, bit errors | 0 | 0 of 384 at tt | 0 of 384 at tt | met |
 | march_fast, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
-| access_fast | 2.5 ns | 4.633 ns at ss_cold (tt 2.954, ff_hot 2.135, sf_hot 3.357, fs_cold 2.706) | 2.343 ns at ss_cold | not met |
-| access_fast_stretch | 1.8 ns | 4.633 ns at ss_cold | 2.343 ns at ss_cold | missed (stretch) |
-| march_lp, bit errors | 0 | 65 at ss_cold, 62 at ff_hot, 0 at tt, sf_hot and fs_cold | 0 of 384 at every corner | not met |
-| access_lp | 5 ns | 8.729 ns at ss_cold (tt 5.538, sf_hot 6.083, ff_hot 4.924) | 4.994 ns at ss_cold | not met |
-| split | 40 mV | 36.0 mV at ss_cold with mismatch; 3 of 15 runs stopped on 'timestep too small' | 124.0 mV at ss_cold with mismatch; fs_cold sample 1 lost its operating point | not met |
-| offset_fast, sigma | 4 mV | 1.23 to 2.11 mV over the runs that gave a value; 8 of 150 runs gave none (two at ss_cold, five at ff_hot, one at fs_cold) | 1.59 to 2.33 mV, 30 samples a corner | not met (runs without a value) |
-| offset_lp, sigma | 4 mV | 1.69 to 2.69 mV likewise | 1.23 to 1.85 mV | not met (runs without a value) |
-| supply_current | 0.5 mA | 0.480 mA at tt | 0.431 mA at tt | met |
-| supply_current_lp_stretch | 0.1 mA | no value: idd_lp stopped at 125 ns on 'timestep too small' | 0.132 mA at tt (`signoff sim`, commit d2fcaf6) | missed (stretch) |
+| access_fast | 2.5 ns | 4.638 ns at ss_cold (tt 2.954, ff_hot 2.127, sf_hot 3.357, fs_cold 2.710) | 2.343 ns at ss_cold | not met |
+| access_fast_stretch | 1.8 ns | 4.638 ns at ss_cold | 2.343 ns at ss_cold | missed (stretch) |
+| march_lp, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
+| access_lp | 5 ns | 7.906 ns at ss_cold (tt 5.425, ff_hot 4.092, sf_hot 5.951, fs_cold 5.190) | 4.994 ns at ss_cold | not met |
+| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 2.4 to 5.4 min a sample |
+| offset_fast, sigma | 4 mV | 1.37 to 2.40 mV (tt 1.87, ss_cold 1.37, ff_hot 2.40, sf_hot 2.17, fs_cold 1.55); sf_hot sample 11 lost its operating point in one bisection step | 1.59 to 2.33 mV, 30 samples a corner | not met (one run without a value) |
+| offset_lp, sigma | 4 mV | 1.82 to 3.40 mV (tt 2.20, ss_cold 2.06, ff_hot 3.40, sf_hot 2.53, fs_cold 1.82); the same run | 1.23 to 1.85 mV | not met (one run without a value) |
+| supply_current | 0.5 mA | 0.524 mA at tt | 0.431 mA at tt | not met |
+| supply_current_lp_stretch | 0.1 mA | 0.158 mA at tt | 0.132 mA at tt (`signoff sim`, commit d2fcaf6) | missed (stretch) |
 | standby_current | 1 uA | 1.167 uA at ff_hot | 1.170 uA | not met |
 | bias_stability | 45 deg | 71.4 deg at ff_hot (tail bias schematic) | 71.4 deg | met |
-| bias_startup | 100 ns | 79.2 ns at ss_cold (tail bias schematic) | 79.2 ns | met |
+| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 10 to 12 s |
 | setup_hold_reads (own row) | 0 | 0 of 288 bits at ss_cold and fs_cold | 0 of 288 | met |
 | mode_change_reads (own row) | 0 | 0 of 272 bits at sf_hot | 0 of 272 | met |
 | sae_to_q (sense column alone) | 0.65 ns | see Sense column layout | | not met |
 
-Every unmet row stands in `signoff/pending` with its figure and attempts. The drawn column reads every bit of the fast march right at every corner, but it is slow: its latch clock comes 1.3 ns after SAE against 0.4 ns on the schematic, and its data lines carry 55 fF each, so the smallest split at SAE with mismatch falls from 124 to 36 mV at ss_cold. The model, the controller's logic bench, the flow and the datasheet are not built yet.
+Every unmet row stands in `signoff/pending` with its figure and attempts. The drawn column reads every bit of both marches right at every corner, but it is slow: its latch clock comes 1.3 ns after SAE against 0.4 ns on the schematic, so both access times miss. The data-line keeper that mended the low-power reads keeps the pair at full current for the rest of SAE, and supply_current went from 0.480 to 0.524 mA with it. The smallest split at SAE with mismatch is 35 mV at ss_cold, against a mean near 80 mV, because the cell mismatch spreads the splits by 14 to 15 mV. The model, the controller's logic bench, the flow and the datasheet are not built yet.
 
 ### Offset budget
 
@@ -100,25 +100,25 @@ SPEED and STBY must change only after a rising edge has captured CE low and the 
 
 The benches are plain ngspice decks under `benches/`. Where a figure is measured in Python, the post step runs `python/kudsa13/measure.py`, which fails on truncated or garbled output, a march with fewer bits checked than it reads, a cell node between 10 and 90 % of VDD at the end, a ramp with no flip and a bias current that has not settled.
 
-| Bench | Circuit | Prints | Corners in sign-off | CPU time of one run |
+| Bench | Circuit | Prints | Corners in sign-off | Analysis time of one run |
 |---|---|---|---|---|
-| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 11.4 to 12.7 min |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 26.4 to 29.0 min |
-| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 2.4 to 5.6 min a sample |
-| offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 17 to 34 s a sample |
-| idd_read | macro, reads at 100 MHz | idd_ma | tt | 2.9 min |
-| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 1.4 min (stopped at 125 ns) |
-| standby | macro, clock stopped, STBY high | istby_ua and each block's share | ff_hot | 1.8 min |
-| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 3.8 to 3.9 min |
-| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 3.7 min |
+| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 10.5 to 11.4 min |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 24.9 to 28.8 min |
+| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 2.4 to 5.4 min a sample |
+| offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 17 to 37 s a sample |
+| idd_read | macro, reads at 100 MHz | idd_ma | tt | 3.2 min |
+| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 3.0 min |
+| standby | macro, clock stopped, STBY high | istby_ua and each block's share | ff_hot | 2.6 min |
+| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 4.7 to 4.8 min |
+| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 4.9 min |
 | bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | all five | under 1 s |
-| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 8 to 10 s |
-| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 7 to 9 s |
+| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 10 to 12 s |
+| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 2 s |
 | ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | | |
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The times are those of each single-threaded run in the CI run of commit a55ab02, from the start of its deck to the end of its log, with up to eight runs at a time on the 8-core machine; they are not CPU times measured on an idle machine, which were not taken for this version. The whole CI run took 330 CPU-minutes (user time of `.ci/run` under /usr/bin/time) against the budget of 200, and march_lp, march_fast, offset and split take 95 % of it (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
+The times are ngspice's own total analysis time of each single-threaded run in the CI run of commit fc7f484, with up to eight runs at a time on the 8-core machine. Each bench appends it to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py` after sign-off. In a 6 s run it came within 2 % of the process's user time under /usr/bin/time; the runs were not repeated on an idle machine. The sum over all sign-off runs, the planted fault's included, was 324 minutes, and the whole CI run took 320 CPU-minutes of user time (`.ci/run` under /usr/bin/time, 44 minutes on 8 cores) against the budget of 200. The two marches take 185 of it, split 63 and offset 50 (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
 
 ## Sense column layout
 
@@ -146,13 +146,13 @@ Build and check the column as follows:
 | KLayout DRC (signoff) | no violation |
 | LVS (signoff) | circuits match; the 5 fF data-line estimates left the schematic, since ideal capacitors fail LVS |
 | Size | 282.4 x 61.1 um (17,260 um2) |
-| Extracted wiring capacitance | 680 fF |
+| Extracted wiring capacitance | 679 fF |
 | LU.b (own script) | farthest N+ point 11.3 um from a tie |
 | Wide-metal spacing (own script) | no violation on Metal1 to Metal5, no TopMetal2 |
 | SAE to Q, schematic | 0.93 ns at tt, 1.42 ns at ss_cold, 0.70 ns at ff_hot |
-| SAE to Q, extracted | 2.22 ns at tt, 3.63 ns at ss_cold, 1.56 ns at ff_hot |
+| SAE to Q, extracted | 2.24 ns at tt, 3.66 ns at ss_cold, 1.58 ns at ff_hot |
 
-The figures are from `signoff run signoff/sense_column.toml` at commit a55ab02 (the extracted netlist with selft=0 on each npn13G2) and, for the schematic, `signoff sim --schematic` of column_sae_q at commit b368651; the column's circuit is the same in both. The extracted column reads correctly at every corner but is more than twice as slow as the schematic. On the first drawn column the latch clock arrived 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net, and each SAE pulse pulled the bias line down by 0.09 V as it charged the tail gate's wiring. The latch enlarged for the offset has added to both. SAE to Q is listed in `signoff/pending`.
+The figures are from `signoff run signoff/sense_column.toml` on the column of commit fc7f484 (the extracted netlist with selft=0 on each npn13G2) and, for the schematic, `signoff sim --schematic` of column_sae_q at commit b368651, before the data-line keeper, which stays off in that bench. The extracted column reads correctly at every corner but is more than twice as slow as the schematic. On the first drawn column the latch clock arrived 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net, and each SAE pulse pulled the bias line down by 0.09 V as it charged the tail gate's wiring. The latch enlarged for the offset has added to both. SAE to Q is listed in `signoff/pending`.
 
 `make picture` redraws doc/sense_column.png from the GDS with the klayout package.
 

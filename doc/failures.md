@@ -247,3 +247,13 @@ No fault of the circuit was found. Once a step is rejected there, the solver div
 | 7 | One extracted column alone, quiet in low-power mode under a 20 ps step cap | stopped at six of seven pwl breakpoints naming xq1, where the schematic column and the extracted column without its capacitances ran through. With the replica and reference bases at 0.8 V, so that neither npn13G2 saturates, it still stopped, naming xq2 or a select source. Under caps of 5 ps, 10 ps and 50 ps to 0.5 ns it ran through. |
 
 The stop therefore follows the exact sequence of steps, not a state of the circuit. The operating-point failures at fs_cold stayed with nodesets in place of the cell presets, without the four load flops, with the output latches' qb preset as well, with the floating resistor bodies tied down, and with 1 pS from every node. The tail bias alone (30 mismatch seeds) and one extracted column alone (16 seeds) find their operating point at fs_cold, so the failing point is the whole macro's. Both stand open.
+
+## Supply current over its limit after the data-line keeper
+
+With the keeper and the shielded data lines (CI run of commit fc7f484), idd_read at tt gave 0.524 mA against 0.5 mA, where the column before them gave 0.480 mA. The same idd_read deck, rerun with one netlist of the column swapped at a time, put 0.028 mA on the new layout without the keeper (0.508 mA) and 0.016 mA on the keeper. The keeper holds the higher data line at VDD for the rest of each read, so the emitter stays up and the pair keeps its full tail current until SAE falls, where the sagging line used to starve it.
+
+| Attempt | Change | Result (`signoff sim idd_read --corner tt`) |
+|---|---|---|
+| 1 | The tail stops as soon as the sense latch decides: a NAND of SAE, out and outb, drawn beside the latch, drives the tail gate switch instead of SAE | 0.524 mA, no change in fast mode, although a one-column run shows the tail gate falling about 0.8 ns after the decision and 1.5 ns before SAE falls. idd_lp fell from 0.158 to 0.146 mA. The gate delays the tail's start, so SAE to Q rose by 0.15 ns at ss_cold (column_sae_q) and the fast access at ss_cold from 4.638 to 4.888 ns with 0 wrong bits (march_fast). Not adopted. |
+
+Why the fast-mode supply current does not follow the tail is not found. The row stands in `signoff/pending` with one attempt. A tail switch-off that leaves the start alone would open a series switch between the bias line and the tail gate switch, closed while the latch is undecided and so already closed when SAE rises, with a pull-down on the tail gate once the latch decides. It is not built.
