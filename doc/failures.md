@@ -202,7 +202,7 @@ Cause. The march at ss_cold, rerun with the sense amplifier's nodes saved (extra
 
 The keeper stays off while the split is below a PMOS threshold, so the fast-mode sensing and the offset do not see it, and it draws no current while both lines are at VDD. The low-power access at ss_cold is still over its 5 ns (access_lp, pending).
 
-The offset bench holds SAE high for 12 ns of its 16 ns low-power cycle and reads the decision 9.5 ns after SAE rises, nearer the macro's 20 ns of SAE, and a bisection step that leaves the latch near its balance point ends the bisection there.
+The offset bench holds SAE high for 12 ns of its low-power cycle and reads the decision 9.5 ns after SAE rises, nearer the macro's 20 ns of SAE, and a bisection step that leaves the latch near its balance point ends the bisection there. Its cycle is now 24 ns (offset bench on the extracted column, above).
 
 ## Split under 40 mV at ss_cold on the drawn column
 
