@@ -127,7 +127,7 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
    * - 21
      - Sign-off cost 293 CPU-minutes before faults and extraction, and the README listed wall times from a loaded run.
      - Risks CI on a small machine.
-     - Not met. The node shunts and source stepping are gone, and no sign-off bench caps its step under 0.5 ns; the offset bench still prints at 10 ps. The CI run of fc7f484 took 320 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 25 to 29 minutes a run, and trtol 7 in march_lp stopped at ff_hot. Each bench now records ngspice's own analysis time, and the README lists it for each bench from that run, eight runs at a time, not on an idle machine.
+     - Not met. The node shunts and source stepping are gone, and no sign-off bench caps its step under 0.5 ns; the offset bench still prints at 10 ps. The CI run of fc7f484 took 320 CPU-minutes and 44 minutes on 8 cores; march_lp alone takes 25 to 29 minutes a run, and trtol 7 in march_lp stopped at ff_hot. Each bench now records ngspice's own analysis time, which is elapsed time, and the README lists it for each bench from that run, eight runs at a time, not on an idle machine.
      - The README's table of CPU times.
    * - 22
      - Standby was 1.20 uA at ff_hot against 1 uA, with 0.67 uA not broken down.

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""CPU time of each sign-off bench
+"""Analysis time of each sign-off bench
 
-Sums ngspice's own analysis time, which each bench appends to cpu.txt in its
-run folder, over the runs that signoff made under build/signoff.
+Sums ngspice's own total analysis time, which each bench appends to cpu.txt
+in its run folder, over the runs that signoff made under build/signoff. It
+is elapsed time, so it grows with the load on the machine.
 """
 import collections
 import pathlib
@@ -33,11 +34,11 @@ def main(roots):
 
     # one line a bench, then the total
     total = 0.0
-    print(f"{'configuration':14} {'bench':14} {'kind':6} {'runs':>5} {'min s':>8} {'max s':>8} {'CPU-min':>8}")
+    print(f"{'configuration':14} {'bench':14} {'kind':6} {'runs':>5} {'min s':>8} {'max s':>8} {'minutes':>8}")
     for (config, bench, where), seconds in sorted(benches.items()):
         total += sum(seconds)
         print(f"{config:14} {bench:14} {where:6} {len(seconds):5d} {min(seconds):8.1f} {max(seconds):8.1f} {sum(seconds) / 60:8.1f}")
-    print(f"ngspice analysis time of all runs: {total / 60:.1f} CPU-minutes")
+    print(f"ngspice analysis time of all runs: {total / 60:.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -118,7 +118,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The times are ngspice's own total analysis time of each single-threaded run in the CI run of commit fc7f484, with up to eight runs at a time on the 8-core machine. Each bench appends it to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py` after sign-off. In a 6 s run it came within 2 % of the process's user time under /usr/bin/time; the runs were not repeated on an idle machine. The sum over all sign-off runs, the planted fault's included, was 324 minutes, and the whole CI run took 320 CPU-minutes of user time (`.ci/run` under /usr/bin/time, 44 minutes on 8 cores) against the budget of 200. The two marches take 185 of it, split 63 and offset 50 (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
+The times are ngspice's own total analysis time of each single-threaded run in the CI run of commit fc7f484, with up to eight runs at a time on the 8-core machine. Each bench appends it to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py` after sign-off. It is elapsed time, not CPU time: the same standby deck took 155 s in that run and 77 s in the next, so the short benches' times above are upper bounds, and no bench was timed on an idle machine. The whole CI run took 320 CPU-minutes of user time (`.ci/run` under /usr/bin/time, 44 minutes on 8 cores) against the budget of 200, and the analysis times of all sign-off runs add up to 324 minutes, of which the two marches take 185, split 63 and offset 50 (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
 
 ## Sense column layout
 

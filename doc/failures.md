@@ -224,9 +224,9 @@ All of sign-off took 308 to 330 CPU-minutes in the CI runs of commits a55ab02 an
 |---|---|---|
 | 1 | Print step 0.5 ns in the macro benches (1 ns in low-power mode) instead of 50 ps | march_fast at tt 13.4 CPU-minutes, from more than 20. Adopted. |
 | 2 | reltol 2e-3 instead of 1e-3 | march_fast read inverted data at ff_hot and fs_cold (93 wrong bits at ff_hot). Not adopted. |
-| 3 | march_lp with trtol 7 instead of 1, on the drawn column with the data-line keeper (`signoff sim`, ngspice's own analysis time) | ss_cold 17.5 CPU-minutes against about 27, 0 wrong bits, access 7.89 ns; ff_hot stopped at 922 ns with 'timestep too small' on a column select. Not adopted. |
+| 3 | march_lp with trtol 7 instead of 1, on the drawn column with the data-line keeper (`signoff sim`, ngspice's own analysis time, eight runs at a time) | ss_cold 17.5 minutes against about 27 with trtol 1, 0 wrong bits, access 7.89 ns; ff_hot stopped at 922 ns with 'timestep too small' on a column select. Not adopted. |
 
-Each bench now appends ngspice's own analysis time to cpu.txt in its run folder, and `scripts/cpu_times.py`, which `make test` runs after sign-off, sums them for each bench.
+Each bench now appends ngspice's own total analysis time to cpu.txt in its run folder, and `scripts/cpu_times.py`, which `make test` runs after sign-off, sums it for each bench. That time is elapsed time: the same standby deck took 155 s in one CI run and 77 s in the next.
 
 ## Timestep stops on the extracted column are solver breakdowns
 
