@@ -16,7 +16,7 @@ xen_dlb dlb wden dlb_m vss sg13_lv_nmos w=1u l=0.13u
 xdat_dlb dlb_m din vss vss sg13_lv_nmos w=1u l=0.13u
 
 * data-line keeper
-* Each side's PMOS holds the other line at VDD once this one has fallen by a
+* Each PMOS holds its own line at VDD once the other line has fallen by a
 * threshold, far beyond the split at SAE, so sensing never sees it. A
 * low-power read discharges one line fully, and the other then stays inside
 * the pair's input range whatever couples onto it.
