@@ -181,8 +181,8 @@ module kudsa13_model #(
             decisions++;
             if (!(wlen && pre_b && $onehot(col) && !STBY && t_clk >= t_bias_ready)) begin
                 undefined_reads++;
-                $display("kudsa13_model: read at %.3f ns without a defined split (wlen %b pre_b %b col %b STBY %b, bias %s)",
-                         t_clk, wlen, pre_b, col, STBY, t_clk >= t_bias_ready ? "settled" : "settling");
+                $display("kudsa13_model: read at %.3f ns without a defined split (wlen %b pre_b %b col %b STBY %b, bias settles at %.3f ns)",
+                         t_clk, wlen, pre_b, col, STBY, t_bias_ready);
                 for (int b = 0; b < 4; b++) Q[b] <= #(access_ns(0.0, mode) - t_sae_ns(mode)) 1'bx;
             end else begin
                 for (int b = 0; b < 4; b++) begin
