@@ -22,6 +22,8 @@ module kudsa13_model #(
     real   gain_fast, gain_lp, sigma_fast_mv, sigma_lp_mv, t_sq_fast_ns, t_sq_lp_ns, tau_fast_ns, tau_lp_ns;
     integer seed = 13;
     bit     nominal;
+    real    cell_draw [0:255];
+    real    offset_mv [0:7];
 
     task automatic need(input string name, output real value);
         if (!$value$plusargs({name, "=%f"}, value))
@@ -48,15 +50,9 @@ module kudsa13_model #(
         need("tau_lp_ns", tau_lp_ns);
         void'($value$plusargs("seed=%d", seed));
         nominal = $test$plusargs("nominal");
-    end
 
-    // Seeded draws: cell current of each cell, offset of each column and mode.
-    // $dist_normal returns integers, so it draws in millionths of a sigma.
-    real cell_draw [0:255];
-    real offset_mv [0:7];
-
-    initial begin
-        #0;
+        // Seeded draws: cell current of each cell, offset of each column and mode.
+        // $dist_normal returns integers, so it draws in millionths of a sigma.
         for (int index = 0; index < 256; index++)
             cell_draw[index] = nominal ? 1.0 : 1.0 + i_cell_sigma_pct / 100.0 * $dist_normal(seed, 0, 1000000) / 1.0e6;
         for (int column = 0; column < 4; column++) begin
@@ -124,7 +120,7 @@ module kudsa13_model #(
 
     always @(SPEED, STBY) t_bias_ready = $realtime + BIAS_SETTLE_NS;
 
-    // Word line: opens t_wl_ns after the CLK rise
+    // Word line: wlen opens the addressed row t_wl_ns after the CLK rise
     real t_clk;
 
     always @(posedge CLK) t_clk = $realtime;
@@ -133,17 +129,17 @@ module kudsa13_model #(
         return mode ? t_sae_fast_ns : t_sae_lp_ns;
     endfunction
 
-    // Split at SAE of one cell, with its own draw
-    function automatic real split_mv(input int index, input logic mode);
+    // Split of one cell t_ns after the CLK rise, with its own draw
+    function automatic real split_mv(input int index, input real t_ns);
         real volts;
-        volts = i_cell_ua * (t_sae_ns(mode) - t_wl_ns) / c_dl_ff;
+        volts = i_cell_ua * (t_ns - t_wl_ns) / c_dl_ff;
         volts = volts < 0.0 ? 0.0 : volts > vdd_v ? vdd_v : volts;
         return 1000.0 * volts * cell_draw[index];
     endfunction
 
     // Pair and offset
     function automatic real margin_mv(input int index, input int column, input logic mode, input logic data);
-        return split_mv(index, mode) - offset_mv[4 * mode + column] * (data ? 1.0 : -1.0);
+        return split_mv(index, t_sae_ns(mode)) - offset_mv[4 * mode + column] * (data ? 1.0 : -1.0);
     endfunction
 
     function automatic real collector_mv(input real margin, input logic mode);
@@ -188,7 +184,7 @@ module kudsa13_model #(
                 for (int b = 0; b < 4; b++) begin
                     index = cell_index(row, b, $clog2(col));
                     data  = stored[index];
-                    read_split_mv[b]     = split_mv(index, mode);
+                    read_split_mv[b]     = split_mv(index, t_sae_ns(mode));
                     read_margin_mv[b]    = margin_mv(index, b, mode, data);
                     read_collector_mv[b] = collector_mv(read_margin_mv[b], mode);
                     read_access_ns[b]    = access_ns(read_margin_mv[b], mode);
@@ -202,7 +198,7 @@ module kudsa13_model #(
     function automatic real yield_pct(input logic mode, input real k);
         int passing = 0;
         for (int index = 0; index < 256; index++)
-            if (split_mv(index, mode) > k * (mode ? sigma_fast_mv : sigma_lp_mv)) passing++;
+            if (split_mv(index, t_sae_ns(mode)) > k * (mode ? sigma_fast_mv : sigma_lp_mv)) passing++;
         return 100.0 * passing / 256.0;
     endfunction
 

@@ -49,10 +49,11 @@ module march_tb;
             if (dut.read_access_ns[b] > access_worst[SPEED]) access_worst[SPEED] = dut.read_access_ns[b];
             if (dut.read_split_mv[b] < split_min[SPEED]) split_min[SPEED] = dut.read_split_mv[b];
         end
-        $display("read %s %-6s address %2d q %b expected %b split_mv %6.1f %6.1f %6.1f %6.1f margin_mv %6.1f %6.1f %6.1f %6.1f access_ns %.3f %.3f %.3f %.3f%s",
+        $display("read %s %-6s address %2d q %b expected %b split_mv %6.1f %6.1f %6.1f %6.1f margin_mv %6.1f %6.1f %6.1f %6.1f collector_mv %6.1f %6.1f %6.1f %6.1f access_ns %.3f %.3f %.3f %.3f%s",
                  SPEED ? "fast" : "lp  ", element, address, Q, memory[address],
                  dut.read_split_mv[0], dut.read_split_mv[1], dut.read_split_mv[2], dut.read_split_mv[3],
                  dut.read_margin_mv[0], dut.read_margin_mv[1], dut.read_margin_mv[2], dut.read_margin_mv[3],
+                 dut.read_collector_mv[0], dut.read_collector_mv[1], dut.read_collector_mv[2], dut.read_collector_mv[3],
                  dut.read_access_ns[0], dut.read_access_ns[1], dut.read_access_ns[2], dut.read_access_ns[3],
                  mark);
     endtask
