@@ -61,8 +61,9 @@ class Plan:
         self.idle(phase, math.ceil((BIAS_SETTLE_NS + CHANGE_DELAY_NS - half) / self.period))
 
     def change(self, phase, pin, value):
-        # The earliest change: the falling edge of the cycle after the last access.
-        # Only standby entry leaves the bias nothing to settle.
+        # A read, then the change at the earliest falling edge after it, that
+        # of the next cycle. Only standby entry leaves the bias nothing to settle.
+        self.read(phase, self.random.randrange(WORDS))
         self.idle(phase, at_fall={pin: value})
         if not (pin == "STBY" and value):
             self.settle(phase)
@@ -71,7 +72,7 @@ class Plan:
         up, down = range(WORDS), range(WORDS - 1, -1, -1)
         for address in up:
             self.write(phase, address, 0x0)
-        for order, expect, then in ((up, 0x0, 0xF), (up, 0xF, 0x0), (down, 0x0, 0xF), (down, 0xF, 0x0)):
+        for order, then in ((up, 0xF), (up, 0x0), (down, 0xF), (down, 0x0)):
             for address in order:
                 self.read(phase, address)
                 self.write(phase, address, then)
@@ -127,9 +128,8 @@ class Plan:
 
 def build_plan():
     plan = Plan()
-    plan.add("reset", rst_n=0)
-    plan.add("reset", rst_n=0)
-    plan.add("reset", rst_n=0)
+    for _ in range(3):
+        plan.add("reset", rst_n=0)
     plan.idle("reset", 7)
 
     plan.march_c_minus("fast march")
