@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON)
 COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim layout extracted rules picture tables test signoff march crossings clean
+.PHONY: all netlist array stim layout extracted rules picture tables test signoff march model logic crossings clean
 
 all: netlist array stim layout extracted
 
@@ -71,6 +71,14 @@ signoff: all
 # the march at typical
 march: all
 	$(SIGNOFF) sim signoff/kudsa13.toml march_fast --corner tt
+
+# the model's March C- on the hand-typed tt parameters
+model:
+	$(PYTHON) model/run_model.py --params model/kudsa13_tt.params
+
+# controller bench around the model and the reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 # block benches at the corner crossings, outside CI
 crossings:

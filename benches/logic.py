@@ -43,7 +43,9 @@ def reset_test(workdir, values):
     result = subprocess.run(command, capture_output=True, text=True)
     (workdir / "reset_build.log").write_text(result.stderr)
     if result.returncode != 0 or not program.is_file():
-        fail(f"reset test does not compile, see {workdir / 'reset_build.log'}")
+        # The kit's cell models draw 'sorry' notes on their specify blocks; show the rest
+        errors = [line for line in result.stderr.splitlines() if "sorry: ifnone" not in line]
+        fail("reset test does not compile:\n" + "\n".join(errors[:20]))
 
     print("logic: reset test, running", flush=True)
     try:
