@@ -1,0 +1,108 @@
+# kudsa13 datasheet
+
+kudsa13 is a 256-bit single-port synchronous SRAM, 64 words of 4 bits, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 85 C. It is meant as the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns of 6T cells. A 4:1 column mux connects one bit-line pair of each column group to a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves each read. You select fast sensing for 100 MHz or low-power sensing for 25 MHz with the SPEED pin, and STBY powers the sense bias down while the array keeps its data.
+
+Every figure in this datasheet names its source: the schematic, the extracted sense column in the macro, or the model. Figures marked as missed do not meet the specification's limit; they are listed under Results.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Inputs are captured at the rising edge. The word line is open while CLK is high. |
+| RST_N | input | Asynchronous reset of the controller, active low. The macro is idle after reset and the array keeps its data. |
+| CE | input | 1 starts an access in this cycle. |
+| WE | input | 1 writes D, 0 reads. |
+| A[5:0] | input | Word address. A[5:2] selects the row, A[1:0] the column in each group. |
+| D[3:0] | input | Write data. |
+| Q[3:0] | output | Read data. Q changes once per read, when the sense amplifier decides, and holds until the next read. |
+| SPEED | input | 1 selects fast sensing (100 MHz), 0 low-power sensing (25 MHz). |
+| STBY | input | 1 powers the tail bias down and blocks accesses. It acts with the clock stopped. |
+| VDD, VSS | supply | 1.08 to 1.32 V. |
+
+Q is specified into the D pin of an sg13g2_dfrbp_1 flip-flop and 10 fF of wire.
+
+## Operation
+
+The input register is a bank of kit latches that are transparent while CLK is low, so the address is decoded during the low phase. When CLK rises, the latches hold, the selected word line opens one gate later, and the selected cell discharges one line of its data-line pair. A tapped chain of the kit's delay cells raises the sense enable (SAE), which turns on the four emitter-coupled pairs. Their collector split drives a CMOS latch, and the latch sets or resets the SR latch that drives Q. When CLK falls, the word line and SAE fall, and the bit lines and data lines are precharged again from a delayed copy of the falling edge, once the word line has closed. A write drives one data line of each group low through the mux while CLK is high.
+
+A cycle with CE low does nothing, and Q holds. Write and read cycles can follow each other in any order.
+
+![Fast-mode read at tt: CLK, word line, SAE and Q](timing.png)
+
+The timing diagram is drawn from a transistor run of one fast-mode read at tt, in the model bench's macro read (the extracted sense column, the routed controller and the schematic array and decoder).
+
+## Timing
+
+| Parameter | Fast mode (SPEED 1) | Low-power mode (SPEED 0) | Source |
+|---|---|---|---|
+| Clock frequency, at most | 100 MHz | 25 MHz | specification |
+| Setup of every input before CLK rises | 1.0 ns | 1.0 ns | setup_hold bench, 0 bit errors at ss_cold and fs_cold |
+| Hold of every input after CLK rises | 0.2 ns | 0.2 ns | setup_hold bench |
+| Read access, CLK to Q, tt | 2.954 ns | 5.425 ns | extracted column |
+| Read access, CLK to Q, worst corner (ss_cold) | 4.638 ns (missed, limit 2.5 ns) | 7.906 ns (missed, limit 5 ns) | extracted column |
+| Read access, ss_cold, schematic column | 2.343 ns | 4.994 ns | schematic |
+
+Both access times are missed on the extracted column at every corner but ff_hot, because the drawn sense column is two to three times slower than its schematic (see Results). Allow for the worst-corner figure until a redrawn column meets the limit.
+
+The address must be stable for the setup time before CLK rises, because the row and column are decoded through the transparent latches ahead of the edge. At ss_cold the column select settles 0.8 ns after the address, and the wrong word line opened below 0.24 ns of setup in a sweep of the controller alone.
+
+## Modes, standby and reset
+
+Change SPEED or STBY only in a cycle in which CE was low at the rising edge and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. After every change of SPEED or STBY, wait 100 ns before the next access, because the tail bias settles within 79 ns at every corner (bias_startup, schematic tail bias) and within 86 ns at the corner crossings.
+
+STBY blocks accesses at the controller and turns the tail bias off at the pin, so it works with the clock stopped. The array keeps its data in standby. Stop the clock low before you raise STBY.
+
+RST_N clears the input latches, so the macro is idle while RST_N is low. Hold RST_N low at power-up until VDD is within range. A reset does not clear the array.
+
+## Supply currents
+
+| Condition | Current | Limit | Source |
+|---|---|---|---|
+| Continuous reads at 100 MHz, fast mode, tt | 0.524 mA (missed) | 0.5 mA | extracted column |
+| Continuous reads at 25 MHz, low-power mode, tt | 0.158 mA (stretch missed) | 0.1 mA | extracted column |
+| Standby, clock stopped low, STBY high, ff_hot | 1.167 uA (missed) | 1 uA | extracted column |
+
+### Leakage by block
+
+Standby at ff_hot (1.32 V, 85 C), clock stopped low, STBY high, from the standby bench:
+
+| Block | Current (uA) |
+|---|---|
+| Controller (kit cells) | 0.415 |
+| Array (bit lines 0.109 of it) | 0.399 |
+| Four sense columns | 0.227 |
+| Row decoder | 0.128 |
+| Total | 1.167 |
+
+The controller's input latches and delay cells and the bitcells leak most. The standby figures are from the extracted column of the CI run of commit 26e5a8e, before the controller was routed.
+
+## Area
+
+| Block | Size | Source |
+|---|---|---|
+| Sense column, one of four | 282.4 x 61.1 um (17,260 um2) | drawn, DRC clean, LVS matched |
+
+![Drawn sense column](sense_column.png)
+
+The column is drawn by scripts/layout/sense_column.py. It is a first layout, routed through one channel, and is far larger than the plan's 4,000 um2. The array, the decoder and the macro as a whole are not drawn.
+
+## Results
+
+The table gives every row of the specification with its figure. Unless noted, the transistor figures come from the CI run of commit fc7f484, with the extracted sense column and the synthesised controller.
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| March at tt, bit errors | 0 | 0 of 384 | extracted column | met |
+| March, fast mode, every corner | 0 | 0 of 384 | extracted column | met |
+| March, low-power mode, every corner | 0 | 0 of 384 | extracted column | met |
+| Fast access, worst corner | 2.5 ns | 4.638 ns at ss_cold | extracted column | missed |
+| Fast access, stretch | 1.8 ns | 4.638 ns at ss_cold | extracted column | missed |
+| Low-power access, worst corner | 5 ns | 7.906 ns at ss_cold | extracted column | missed |
+| Offset sigma, fast mode | 4 mV | 1.37 to 2.40 mV, one run of 150 without a value | extracted column | missed |
+| Offset sigma, low-power mode | 4 mV | 1.82 to 3.40 mV, the same run without a value | extracted column | missed |
+| Data-line split, weakest cell | 40 mV | 35.2 mV at ss_cold | extracted column | missed |
+| Supply current, fast mode, tt | 0.5 mA | 0.524 mA | extracted column | missed |
+| Supply current, low-power mode, stretch | 0.1 mA | 0.158 mA | extracted column | missed |
+| Standby current, ff_hot | 1 uA | 1.167 uA | extracted column | missed |
+| Bias loop phase margin | 45 deg | 71.4 deg | schematic tail bias | met |
+| Bias settling | 100 ns | 79.2 ns | schematic tail bias | met |
