@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON)
 COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim layout extracted rules picture tables test signoff march crossings clean
+.PHONY: all netlist array stim layout extracted rules picture tables test signoff march model-params timing-plot crossings clean
 
 all: netlist array stim layout extracted
 
@@ -71,6 +71,18 @@ signoff: all
 # the march at typical
 march: all
 	$(SIGNOFF) sim signoff/kudsa13.toml march_fast --corner tt
+
+# the model's parameter file at typical, from the model bench's block runs
+MODEL_RUN := build/signoff/kudsa13.sim.model/spec/model/tt
+
+model-params: all
+	$(SIGNOFF) sim signoff/kudsa13.toml model --corner tt || test -s $(MODEL_RUN)/model.params
+	mkdir -p model
+	cp $(MODEL_RUN)/model.params model/kudsa13_tt.params
+
+# the datasheet's read timing diagram, from the same run's transistor read
+timing-plot:
+	$(PYTHON) scripts/plot_timing.py $(MODEL_RUN) --out doc/timing.png
 
 # block benches at the corner crossings, outside CI
 crossings:
