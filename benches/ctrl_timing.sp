@@ -110,7 +110,7 @@ csae sae 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(wlen) v(wl0) v(wl5) v(wl10) v(wl15) v(pre_b) v(sae) v(wden) v(xctrl.hold)
+save v(vdd) v(clk) v(wlen) v(wl0) v(wl5) v(wl10) v(wl15) v(pre_b) v(sae) v(wden) v(xctrl.hold_address)
 + v(a0) v(a1) v(a3) v(row0) v(row1) v(row2) v(row3)
 + v(col0) v(col1) v(col2) v(col3) v(din0) v(din1) v(din2) v(din3)
 tran 10p 210n 0 50p
@@ -126,8 +126,8 @@ meas tran raw_sae_fast trig v(clk) val=$&half rise=1 td=19n targ v(sae) val=$&ha
 meas tran raw_wlen_fall trig v(clk) val=$&half fall=1 td=24n targ v(wlen) val=$&half fall=1 td=24n
 meas tran raw_sae_fall trig v(clk) val=$&half fall=1 td=24n targ v(sae) val=$&half fall=1 td=24n
 meas tran raw_pre_fall trig v(clk) val=$&half fall=1 td=24n targ v(pre_b) val=$&half fall=1 td=24n
-meas tran raw_reopen trig v(clk) val=$&half fall=1 td=24n targ v(xctrl.hold) val=$&half fall=1 td=24n
-meas tran raw_hold_rise trig v(clk) val=$&half rise=1 td=19n targ v(xctrl.hold) val=$&half rise=1 td=19n
+meas tran raw_reopen trig v(clk) val=$&half fall=1 td=24n targ v(xctrl.hold_address) val=$&half fall=1 td=24n
+meas tran raw_hold_rise trig v(clk) val=$&half rise=1 td=19n targ v(xctrl.hold_address) val=$&half rise=1 td=19n
 meas tran raw_wl_rise trig v(clk) val=$&half rise=1 td=19n targ v(wl5) val=$&half rise=1 td=19n
 meas tran raw_wl_fall trig v(clk) val=$&half fall=1 td=24n targ v(wl5) val=$&half fall=1 td=24n
 meas tran raw_pre_high trig v(clk) val=$&half rise=1 td=19n targ v(pre_b) val=$&high rise=1 td=19n
@@ -138,7 +138,7 @@ meas tran raw_pre_start trig v(clk) val=$&half fall=1 td=24n targ v(pre_b) val=$
 * Fast-mode write at 30 ns
 meas tran raw_wden_rise trig v(clk) val=$&half rise=1 td=29n targ v(wden) val=$&half rise=1 td=29n
 meas tran raw_wden_fall trig v(clk) val=$&half fall=1 td=34n targ v(wden) val=$&half fall=1 td=34n
-meas tran raw_wr_reopen trig v(clk) val=$&half fall=1 td=34n targ v(xctrl.hold) val=$&half fall=1 td=34n
+meas tran raw_wr_reopen trig v(clk) val=$&half fall=1 td=34n targ v(xctrl.hold_address) val=$&half fall=1 td=34n
 meas tran raw_wr_wl_end trig v(clk) val=$&half fall=1 td=34n targ v(wl10) val=$&low fall=1 td=34n
 
 * Address to latch outputs while transparent, at 27.5 ns

@@ -23,7 +23,7 @@ module kudsa13_ctrl (
     // gating stay static from the latch closing to its reopening, otherwise
     // SAE could be cut short or switch taps in the middle of a read.
 
-    logic       hold;
+    logic       hold_command, hold_address;
     logic       release_tap;
     logic       sense_tap;
     logic       ce_q, we_q, speed_q, stby_q;
@@ -39,26 +39,29 @@ module kudsa13_ctrl (
     );
 
     // Hold the latches from CLK rise until the delayed CLK falls, so that
-    // no new row or column reaches the array while the word line is closing
-    (* keep *) sg13g2_or2_2 u_hold (.A(clk), .B(release_tap), .X(hold));
+    // no new row or column reaches the array while the word line is closing.
+    // Two gates share the 14 latches within the kit's fanout limit of 8, so
+    // the placed netlist needs no clock buffers before the latch gates.
+    (* keep *) sg13g2_or2_2 u_hold_command (.A(clk), .B(release_tap), .X(hold_command));
+    (* keep *) sg13g2_or2_2 u_hold_address (.A(clk), .B(release_tap), .X(hold_address));
 
     // Input latches, transparent while hold is low.
     // The address has to reach row and col before CLK rises, so its setup is
     // the latch D to Q plus the decode. At ss_cold A to col takes 0.8 ns in
     // the ctrl_timing bench, and a sweep of the A edge there opened the wrong
     // word line below 0.24 ns of setup. Hold after CLK rise is about 0.12 ns
-    // at ss_cold, the delay of u_hold to the latch gates.
-    (* keep *) sg13g2_dllrq_1 u_ce_latch    (.D(ce),    .GATE_N(hold), .RESET_B(rst_n), .Q(ce_q));
-    (* keep *) sg13g2_dllrq_1 u_we_latch    (.D(we),    .GATE_N(hold), .RESET_B(rst_n), .Q(we_q));
-    (* keep *) sg13g2_dllrq_1 u_speed_latch (.D(speed), .GATE_N(hold), .RESET_B(rst_n), .Q(speed_q));
-    (* keep *) sg13g2_dllrq_1 u_stby_latch  (.D(stby),  .GATE_N(hold), .RESET_B(rst_n), .Q(stby_q));
+    // at ss_cold, the delay of the hold gates to the latch gates.
+    (* keep *) sg13g2_dllrq_1 u_ce_latch    (.D(ce),    .GATE_N(hold_command), .RESET_B(rst_n), .Q(ce_q));
+    (* keep *) sg13g2_dllrq_1 u_we_latch    (.D(we),    .GATE_N(hold_command), .RESET_B(rst_n), .Q(we_q));
+    (* keep *) sg13g2_dllrq_1 u_speed_latch (.D(speed), .GATE_N(hold_command), .RESET_B(rst_n), .Q(speed_q));
+    (* keep *) sg13g2_dllrq_1 u_stby_latch  (.D(stby),  .GATE_N(hold_command), .RESET_B(rst_n), .Q(stby_q));
 
     for (genvar i = 0; i < 6; i++) begin : g_addr
-        (* keep *) sg13g2_dllrq_1 u_latch (.D(a[i]), .GATE_N(hold), .RESET_B(rst_n), .Q(a_q[i]));
+        (* keep *) sg13g2_dllrq_1 u_latch (.D(a[i]), .GATE_N(hold_address), .RESET_B(rst_n), .Q(a_q[i]));
     end
 
     for (genvar i = 0; i < 4; i++) begin : g_data
-        (* keep *) sg13g2_dllrq_1 u_latch (.D(d[i]), .GATE_N(hold), .RESET_B(rst_n), .Q(d_q[i]));
+        (* keep *) sg13g2_dllrq_1 u_latch (.D(d[i]), .GATE_N(hold_command), .RESET_B(rst_n), .Q(d_q[i]));
     end
 
     // Access qualifiers
