@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON)
 COLUMN := $(addprefix spice/,sense_column.sp precharge.sp column_mux.sp write_driver.sp sense_amp.sp tail_bias.sp output_latch.sp)
 
-.PHONY: all netlist array stim layout extracted rules picture tables test signoff march crossings clean
+.PHONY: all netlist flow routed array stim layout extracted rules picture tables test signoff march crossings clean
 
-all: netlist array stim layout extracted
+all: netlist flow routed array stim layout extracted
 
 # controller netlist, kit cells
 netlist: build/ctrl/kudsa13_ctrl.sp
@@ -17,6 +17,19 @@ build/ctrl/kudsa13_ctrl.sp: rtl/kudsa13_ctrl.sv rtl/sae_chain.sv scripts/synth_c
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -s scripts/synth_ctrl.ys
 	$(PYTHON) scripts/netlist_to_spice.py build/ctrl/kudsa13_ctrl.v build/ctrl/kudsa13_ctrl.sp
+
+# controller through the stock OpenROAD flow, NUM_CORES from the environment (default 2)
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/kudsa13_ctrl/base
+flow: $(FLOW_RESULTS)/6_final.spef
+
+$(FLOW_RESULTS)/6_final.spef: rtl/kudsa13_ctrl.sv rtl/sae_chain.sv $(wildcard scripts/flow/*)
+	scripts/flow/run_flow.sh build/flow
+
+# routed controller with the flow's wiring capacitance, for the macro benches
+routed: build/ctrl/kudsa13_ctrl_routed.sp
+
+build/ctrl/kudsa13_ctrl_routed.sp: $(FLOW_RESULTS)/6_final.spef scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $(FLOW_RESULTS)/6_final.v $@ --spef $<
 
 # array netlist, typed out by its script
 array:

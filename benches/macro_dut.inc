@@ -2,7 +2,7 @@
 
 .include spice/array.sp
 .include spice/sense_column.sp
-.include build/ctrl/kudsa13_ctrl.sp
+.include build/ctrl/kudsa13_ctrl_routed.sp
 .include spice/kudsa13.sp
 
 * macro supply, apart from the input drivers and output loads
