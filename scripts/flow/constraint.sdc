@@ -33,10 +33,12 @@ set_output_delay -max 0.0 -clock clk [get_ports {row* col* din*}]
 set_disable_timing -from B -to X [get_cells {u_hold_command u_hold_address}]
 
 # Precharge off before the word line opens, two decoder gates after wlen.
-# wlen rises one and2 after CLK, about 0.2 ns at the slow corner, so pre_b
-# must rise within 0.35 ns of CLK.
+# wlen rises one and2 after CLK, about 0.2 ns at the slow corner. The bound
+# is absolute, because a data check against wlen or a clock generated on it
+# pairs the wrong edges or mixes the corners in OpenSTA.
 set_max_delay 0.35 -rise_from [get_ports clk] -through [get_pins u_pre_gate/A1] -rise_to [get_ports pre_b]
 
 # Precharge on again only after the word line has closed, which takes
-# wlen's fall and two decoder gates after CLK falls.
+# wlen's fall and two decoder gates after CLK falls. The bound is an estimate
+# for the fast corner, where the delay chain is shortest.
 set_min_delay 0.3 -fall_from [get_ports clk] -through [get_pins u_pre_gate/B1] -fall_to [get_ports pre_b]

@@ -18,7 +18,6 @@ make -f "$FLOW_HOME/Makefile" \
     PROJECT_ROOT="$root" \
     WORK_HOME="$work" \
     NUM_CORES="$NUM_CORES" \
-    MATCH_CELL_FOOTPRINT=0 \
     finish 2>&1 | tee "$work/flow.log"
 
 # Check that the preserved cells came through
