@@ -12,6 +12,14 @@ EXPECTED = {
     "u_chain.u_delay4": "sg13g2_dlygate4sd3_1",
     "u_chain.u_release": "sg13g2_dlygate4sd1_1",
     "u_chain.u_tap": "sg13g2_mux2_1",
+    "u_hold_command": "sg13g2_or2_2",
+    "u_hold_address": "sg13g2_or2_2",
+    "u_wlen": "sg13g2_and2_1",
+    "u_pre_release": "sg13g2_and2_1",
+    "u_pre_gate": "sg13g2_a21oi_2",
+    "u_pre_driver": "sg13g2_inv_4",
+    "u_wden": "sg13g2_and2_1",
+    "u_sae": "sg13g2_and3_2",
     "u_ce_latch": "sg13g2_dllrq_1",
     "u_we_latch": "sg13g2_dllrq_1",
     "u_speed_latch": "sg13g2_dllrq_1",
@@ -50,7 +58,7 @@ def main():
         print(f"check_preserved: {problem}")
     if problems:
         sys.exit(1)
-    print(f"check_preserved: chain, tap and 14 latches intact among {len(cells)} cells")
+    print(f"check_preserved: chain, clock gates and 14 latches intact among {len(cells)} cells")
 
 
 if __name__ == "__main__":
