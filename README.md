@@ -33,14 +33,14 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | access_fast_stretch | 1.8 ns | 4.638 ns at ss_cold | 2.343 ns at ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
 | access_lp | 5 ns | 7.906 ns at ss_cold (tt 5.425, ff_hot 4.092, sf_hot 5.951, fs_cold 5.190) | 4.994 ns at ss_cold | not met |
-| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 2.4 to 5.4 min a sample |
+| split | 40 mV | 35.2 mV at ss_cold with mismatch (tt 64.9, ff_hot 97.2, sf_hot 50.9, fs_cold 88.5); fs_cold samples 1 and 3 without an operating point | 267.95 mV worst, without the drawn column (CI run of db49f5c) | not met |
 | offset_fast, sigma | 4 mV | 1.37 to 2.40 mV (tt 1.87, ss_cold 1.37, ff_hot 2.40, sf_hot 2.17, fs_cold 1.55); sf_hot sample 11 lost its operating point in one bisection step | 1.59 to 2.33 mV, 30 samples a corner | not met (one run without a value) |
 | offset_lp, sigma | 4 mV | 1.82 to 3.40 mV (tt 2.20, ss_cold 2.06, ff_hot 3.40, sf_hot 2.53, fs_cold 1.82); the same run | 1.23 to 1.85 mV | not met (one run without a value) |
 | supply_current | 0.5 mA | 0.524 mA at tt | 0.431 mA at tt | not met |
 | supply_current_lp_stretch | 0.1 mA | 0.158 mA at tt | 0.132 mA at tt (`signoff sim`, commit d2fcaf6) | missed (stretch) |
 | standby_current | 1 uA | 1.167 uA at ff_hot | 1.170 uA | not met |
 | bias_stability | 45 deg | 71.4 deg at ff_hot (tail bias schematic) | 71.4 deg | met |
-| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 10 to 12 s |
+| bias_startup | 100 ns | 79.2 ns at ss_cold (tail bias schematic) | 79.2 ns | met |
 | setup_hold_reads (own row) | 0 | 0 of 288 bits at ss_cold and fs_cold | 0 of 288 | met |
 | mode_change_reads (own row) | 0 | 0 of 272 bits at sf_hot | 0 of 272 | met |
 | sae_to_q (sense column alone) | 0.65 ns | see Sense column layout | | not met |
@@ -119,6 +119,27 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
 The times are ngspice's own total analysis time of each single-threaded run in the CI run of commit fc7f484, with up to eight runs at a time on the 8-core machine. Each bench appends it to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py` after sign-off. It is elapsed time, not CPU time: the same standby deck took 155 s in that run and 77 s in the next, so the short benches' times above are upper bounds, and no bench was timed on an idle machine. The whole CI run took 320 CPU-minutes of user time (`.ci/run` under /usr/bin/time, 44 minutes on 8 cores) against the budget of 200, and the analysis times of all sign-off runs add up to 324 minutes, of which the two marches take 185, split 63 and offset 50 (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
+
+## Model
+
+model/kudsa13_model.sv is a real-number SystemVerilog model of the macro with the ports of the transistor macro. The controller inside it is the RTL itself on the kit's Verilog cells, which have no delay, and the array, decoder and sense columns are modelled by these equations, each read timed from the rising CLK edge in the mode that the controller latched:
+
+| Step | Equation |
+|---|---|
+| word line | opens at t_wl after CLK |
+| data-line split | s(t) = i_cell (t - t_wl) / c_dl, at most VDD, times each cell's own draw of the cell current |
+| pair and offset | margin = s(t_sae) - offset, with one seeded draw of the offset for each column and mode; a margin at or below zero reads the wrong bit |
+| latch and Q | access = t_sae + t_sq + tau ln(40 mV / margin) |
+
+The parameters come from block runs at the corner in the model bench (benches/model.py): 64 bitcells for the cell current, one bit line with its 16 cells and the extracted column for the line capacitance, the controller netlist with the decoder and one row of cells for t_wl and t_sae, and the extracted column with splits of 40 and 10 mV for the pair's gain, t_sq and tau. The offset sigmas are those of the offset rows, and the cell-current sigma comes from the cell_sigma bench under mismatch (both typed into benches/model_sigmas.txt, which names the runs). model/kudsa13_tt.params is the parameter file of the typical corner, written by `make model-params`.
+
+`make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
+
+The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
+
+## Controller logic and flow
+
+The logic bench (benches/logic.py) runs a self-checking cocotb bench in Icarus around the model, so the controller RTL runs inside it. It writes and reads March C- over all 64 words in both modes, mixes back-to-back reads and writes with CE-low cycles, changes SPEED and enters and leaves standby at the earliest cycle that the rules allow, and asserts RST_N in the middle of the sequence. Q is checked against a reference memory at the end of every cycle. An Icarus reset test holds RST_N low with every other input unknown and counts unknown values on Q and on every controller output after reset (rows logic_bench and logic_reset). The kit's Verilog cells have no delay, so the logic bench cannot see the timing of the SAE taps, setup and hold, which the transistor benches cover.
 
 ## Sense column layout
 
