@@ -139,3 +139,33 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
      - Risks supply_current_lp_stretch.
      - Not changed. A tail stopped by a NAND of SAE, out and outb gave 0.146 mA against 0.158 mA in idd_lp at tt on the extracted column, but it delayed the tail's start and the fast access at ss_cold by 0.25 ns, so it is not adopted (design failures, supply current over its limit after the data-line keeper).
      - ``idd_lp`` at tt; ``supply_current_lp_stretch`` in ``signoff/pending``.
+   * - 24
+     - The model's linear discharge (cell current into the line capacitance from the word line's 50 % point) gives about 1.7 times the transistor split at SAE at every corner: 179 against 103 mV at tt and 118 against 64 mV at ss_cold in the model bench. It leaves out the word line's ramp and the data line's lag behind the bit line through the mux.
+     - The model's split and read-yield figures are optimistic; its access agrees within 3.2 to 4.7 %, because SAE to Q barely moves with the split above 40 mV.
+     - Not fixed. The split and yield figures of the model are marked as optimistic in the README.
+     - ``model`` bench, which prints transistor_split_at_sae_mv beside model_split_at_sae_mv at every corner.
+   * - 25
+     - One hold gate drove all 14 input latches, over the kit's fanout limit of 8, so the flow built a two-level clock tree and the latches closed 0.42 ns after CLK at the slow corner. The 0.2 ns input hold then failed by 0.02 to 0.07 ns.
+     - Blocks flow_hold and the datasheet's hold time.
+     - Two hold gates, one for the command and data latches and one for the address latches, each within the fanout limit, so the routed controller needs no clock tree. The logic is unchanged.
+     - ``flow`` bench (row flow_hold), ``setup_hold`` at ss_cold and fs_cold on the routed controller.
+   * - 26
+     - The flow constrains pre_b by absolute bounds (high within 0.35 ns of CLK rising, not low within 0.3 ns of CLK falling), because OpenSTA paired the wrong edges in a data check against wlen. The 0.3 ns is an estimate of the word line's close at the fast corner, not a measured time.
+     - Risks a precharge that overlaps the closing word line if the decoder is slower than estimated.
+     - Not fixed. The bounds should come from the word-line times of ``ctrl_timing`` at each corner.
+     - Every march reads back every written word, which a precharge into a closing word line corrupts (``march_fast``, ``march_lp`` at every corner).
+   * - 27
+     - The input latches are transparent when the address arrives, so OpenSTA reports a setup slack of exactly zero at their D pins and passes the time on. The real address margin is at the column select: 0.082 ns at the slow Liberty corner and 0.626 ns at the fast one.
+     - flow_setup reads 0.000 ns whatever the margin; the 1.0 ns input setup has 82 ps to spare at the slow Liberty corner.
+     - Not changed. The flow's report of the column-select path is the figure to watch.
+     - ``flow`` bench log; ``setup_hold`` at ss_cold.
+   * - 28
+     - The kit's Verilog cells have no delay, so in the logic bench both SAE taps equal CLK. A tap select inverted in the RTL, or the input latches reopening on CLK itself, pass the logic bench.
+     - Risks access_fast and the write-after-read order, unseen by the logic rows.
+     - The logic fault is one the logic bench sees (reads in standby). The tap and the latch reopening are covered by the transistor benches.
+     - ``march_fast`` path times (t_sae_ns) and ``march_lp`` at every corner; ``setup_hold``.
+   * - 29
+     - The output SR latch has no reset, so Q is undefined after power-up until the first read. The benches preset it with ``.ic`` and the model starts it at 0000.
+     - Risks a user who reads Q before the first read.
+     - Not changed; the datasheet says that Q is valid only after the first read.
+     - Datasheet, Pins.

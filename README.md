@@ -63,9 +63,9 @@ The latch still dominates in fast mode. Its input pair (6/0.4 um) and cross-coup
 
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, GNU make, Python 3 and the `signoff` command. The Python packages (numpy, matplotlib, pytest, gdstk and klayout, whose module draws the kit's PCells) are listed in requirements.txt. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 and the `signoff` command. The Python packages (numpy, matplotlib, pytest, gdstk, klayout, whose module draws the kit's PCells, and cocotb) are listed in requirements.txt. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the march at typical, which builds the controller netlist, the array and the stimuli and prints bit_errors, bits_checked, access_ns and the path times:
+Run the march at typical, which builds the controller through the flow, the array, the stimuli and the drawn column and prints bit_errors, bits_checked, access_ns and the path times:
 
     make march
 
@@ -114,6 +114,10 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | all five | under 1 s |
 | bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 10 to 12 s |
 | column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 2 s |
+| model | block runs for the model's parameters, the model's March C-, one fast-mode read of the macro | access_error_pct, model_access_ns, transistor_access_ns, each parameter | all five | 2.1 to 2.8 min |
+| cell_sigma | 64 bitcells, read current under mismatch, no row | cell_current_sigma_pct | `signoff sim --samples 4` only | 2 s |
+| logic | cocotb bench around the model and the Icarus reset test | failures, unknown_outputs | none (logic) | 3 s |
+| flow | controller through the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, violations | none (the flow's own slow and fast corners) | 70 s |
 | ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | | |
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
@@ -140,6 +144,12 @@ The model bench then reads one word in fast mode in the transistor macro at the 
 ## Controller logic and flow
 
 The logic bench (benches/logic.py) runs a self-checking cocotb bench in Icarus around the model, so the controller RTL runs inside it. It writes and reads March C- over all 64 words in both modes, mixes back-to-back reads and writes with CE-low cycles, changes SPEED and enters and leaves standby at the earliest cycle that the rules allow, and asserts RST_N in the middle of the sequence. Q is checked against a reference memory at the end of every cycle. An Icarus reset test holds RST_N low with every other input unknown and counts unknown values on Q and on every controller output after reset (rows logic_bench and logic_reset). The kit's Verilog cells have no delay, so the logic bench cannot see the timing of the SAE taps, setup and hold, which the transistor benches cover.
+
+`make flow` runs the controller through the stock OpenROAD flow of the kit (scripts/flow/run_flow.sh) with the slow and fast Liberty corners in one run, a 5 % derate, 10 ns clock, the datasheet's 1.0 ns setup and 0.2 ns hold on every input, row, column and write data settled before CLK rises, and pre_b high within 0.35 ns of CLK rising and not low within 0.3 ns of CLK falling. The delay chain, the hold gates, the clock gates and the input latches stay as instantiated, and scripts/flow/check_preserved.py fails the run if any of them is changed. Every clock net is within the kit's fanout limit of 8, so the flow builds no clock tree; its tree builder stops on the kept nets. The flow bench (benches/flow.py) reruns the flow in its own folder and prints the worst setup and hold slack over both corners and the routing violations (rows flow_setup, flow_hold and flow_violations).
+
+The setup slack reads exactly 0 because the input latches are transparent when the address arrives, and OpenSTA passes the time on through them. The margin that matters is at the column select, 0.082 ns at the slow corner.
+
+`make routed` turns the routed netlist into SPICE of kit cells with one capacitor for each net from the SPEF that the flow extracts from its routing (build/ctrl/kudsa13_ctrl_routed.sp, 203.8 fF over 61 nets), and every macro bench includes it. The routed controller has 45 cells (14 input latches, 6 chain cells, 8 clock gates, 10 gates and 7 repair buffers) in 754.8 um2 of cells, on a core of 61.2 x 61.2 um that the kit's power grid sets. With it, march_fast at tt read 0 of 384 bits wrong with an access of 2.989 ns (2.959 ns with the synthesised netlist in the same session, `signoff sim`).
 
 ## Sense column layout
 
@@ -184,9 +194,11 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 400 um long instead of 40 um | spec:bias_startup, 682 ns after the supply ramp at sf_hot against 100 ns (`signoff sim` on a patched copy) |
+| sae_wire_estimate | signoff/kudsa13.toml | the SAE wire estimate of the macro's top level entered as 1.2 pF instead of 12 fF | spec:model_agreement: the transistor read's SAE comes 1.6 ns late, and the model, whose controller run carries the columns' own pin loads but not the top level's wire estimates, is 45 % off at tt (`signoff sim` on a patched copy) |
+| read_ignores_standby | signoff/kudsa13.toml | the controller's read qualifier taken from CE and WE alone, so SAE fires on a read in standby | spec:logic_bench, 30 failures |
 | open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, five npn13g2 groups in the layout against four |
 
-The circuit fault reruns bias_startup at the five corners (about a minute of CPU). The layout fault redraws the column and reruns LVS in about 2 s.
+The circuit faults rerun bias_startup (about a minute of CPU) and the model bench (about 12 CPU-minutes) at the five corners, and the logic fault reruns the logic bench. The layout fault redraws the column and reruns LVS in about 2 s.
 
 ## Corner crossings
 
@@ -198,6 +210,9 @@ The circuit fault reruns bias_startup at the five corners (about a minute of CPU
 |---|---|
 | spice/ | one subcircuit a file; spice/array.sp is typed out by spice/make_array.py |
 | rtl/ | controller and SAE delay chain in SystemVerilog |
+| model/ | real-number model of the macro, its March C- testbench and runner, the parameters at tt (generated by `make model-params`) |
+| scripts/flow/ | the controller's flow settings, constraints and the check of its kept cells |
+| tests/logic/ | cocotb bench and Icarus reset test of the controller around the model |
 | scripts/ | synthesis script, netlist to SPICE, sizing tables |
 | scripts/layout/ | sense column layout, kit PCells, the extracted netlist's npn13G2 setting, latch-up and wide-metal rule script, column picture |
 | scripts/crossings/ | configuration and script of the corner crossings |
@@ -205,4 +220,4 @@ The circuit fault reruns bias_startup at the five corners (about a minute of CPU
 | python/kudsa13/ | stimuli and measurements |
 | tests/faults/ | planted faults, one patch each |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, failures, corner crossings, sizing plots, a picture of the drawn sense column |
+| doc/ | datasheet, design review table, failures, corner crossings, sizing plots, the read timing diagram, a picture of the drawn sense column |

@@ -257,3 +257,19 @@ With the keeper and the shielded data lines (CI run of commit fc7f484), idd_read
 | 1 | The tail stops as soon as the sense latch decides: a NAND of SAE, out and outb, drawn beside the latch, drives the tail gate switch instead of SAE | 0.524 mA, no change in fast mode, although a one-column run shows the tail gate falling about 0.8 ns after the decision and 1.5 ns before SAE falls. idd_lp fell from 0.158 to 0.146 mA. The gate delays the tail's start, so SAE to Q rose by 0.15 ns at ss_cold (column_sae_q) and the fast access at ss_cold from 4.638 to 4.888 ns with 0 wrong bits (march_fast). Not adopted. |
 
 Why the fast-mode supply current does not follow the tail is not found. The row stands in `signoff/pending` with one attempt. A tail switch-off that leaves the start alone would open a series switch between the bias line and the tail gate switch, closed while the latch is undecided and so already closed when SAE rises, with a pull-down on the tail gate once the latch decides. It is not built.
+
+## Input hold lost to the flow's clock tree
+
+In the first run of the controller through the stock flow, one hold gate drove all 14 input latches, over the kit's fanout limit of 8, so the flow built a two-level clock tree on it. The latches then closed 0.42 ns after CLK at the slow corner, and the 0.2 ns input hold failed by 0.02 to 0.07 ns, with no setup left on the address path to trade. Two identical hold gates now share the latches (command and data on one, address on the other), each within the limit, and the routed controller needs no tree. The flow's hold slack is 0.061 ns, and setup_hold reads 0 of 288 bits wrong at ss_cold and fs_cold on the routed controller (`signoff sim`, 433 and 453 s of CPU).
+
+## Clock tree builder stops on the kept nets
+
+With the delay chain, CLK and the hold gates kept as drawn, the flow's tree builder stopped on the kept nets (ODB-0370 and ODB-0372), crashed when left to walk from CLK, and built two buffer levels when given the hold nets. Since every clock net is within the fanout limit, the flow skips the tree (scripts/flow/no_clock_tree.tcl). A change that puts more than eight loads on a clock net must add its own buffer in the RTL.
+
+## Model split larger than the transistors'
+
+The model's linear discharge gives 1.7 times the transistor split at SAE at every corner (179 against 103 mV at tt in the model bench), because it starts the discharge at the word line's 50 % point at full cell current and leaves out the data line's lag behind the bit line through the mux. The access still agrees within 3.2 to 4.7 %, because tau is only 0.03 to 0.11 ns. Not fixed; the model's split and yield figures are marked as optimistic.
+
+## Model bench over its CPU share
+
+The model bench takes 2.1 to 2.8 CPU-minutes a corner against the plan's 2 (`/usr/bin/time` around `signoff sim ... model` on a loaded machine). The transistor read spends about 55 s on its operating point in gmin stepping with `.ic` on all 512 cell nodes. `.nodeset` halved that but left the cells without a preset at their metastable point (0.54 V), so `.ic` stays.
