@@ -140,8 +140,8 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
      - Not changed. A tail stopped by a NAND of SAE, out and outb gave 0.146 mA against 0.158 mA in idd_lp at tt on the extracted column, but it delayed the tail's start and the fast access at ss_cold by 0.25 ns, so it is not adopted (design failures, supply current over its limit after the data-line keeper).
      - ``idd_lp`` at tt; ``supply_current_lp_stretch`` in ``signoff/pending``.
    * - 24
-     - The model's linear discharge (cell current into the line capacitance from the word line's 50 % point) gives about 1.7 times the transistor split at SAE at every corner: 179 against 103 mV at tt and 118 against 64 mV at ss_cold in the model bench. It leaves out the word line's ramp and the data line's lag behind the bit line through the mux.
-     - The model's split and read-yield figures are optimistic; its access agrees within 3.2 to 4.7 %, because SAE to Q barely moves with the split above 40 mV.
+     - The model's linear discharge (cell current into the line capacitance from the word line's 50 % point) gives about 1.7 times the transistor split at SAE at every corner: 179 against 108 mV at tt and 119 against 71 mV at ss_cold in the model bench of the CI run of commit 874eddd. It leaves out the word line's ramp and the data line's lag behind the bit line through the mux.
+     - The model's split and read-yield figures are optimistic; its access agrees within 3.8 to 5.7 % (CI run of commit 874eddd), because SAE to Q barely moves with the split above 40 mV.
      - Not fixed. The split and yield figures of the model are marked as optimistic in the README.
      - ``model`` bench, which prints transistor_split_at_sae_mv beside model_split_at_sae_mv at every corner.
    * - 25

@@ -23,29 +23,35 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), and the controller, decoder and array from their schematics with the estimated wire loads marked in the SPICE. The extracted figures below come from the CI run of commit fc7f484 (`.ci/run` on a clean clone with an empty HOME), whose column is the one in this version: it added the data-line keeper and the shielded data lines. That run ended SIGNOFF FAIL for kudsa13 only because supply_current, missed for the first time, was not yet in `signoff/pending`; the rows are the same in the final CI run, which the closing note of the issue names. The schematic figures come from the CI run of commit cb1315a, the last one before the drawn column entered the macro.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder and array from their schematics with the estimated wire loads marked in the SPICE. The extracted figures below come from the CI run of commit 874eddd (`.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF OPEN for both configurations. The schematic figures come from the CI run of commit cb1315a, the last one before the drawn column entered the macro, with the synthesised controller. The model figures are the model's own, from the model bench in the same CI run.
 
 | Row | Limit | Extracted column, worst | Schematic column, worst | Status |
 |---|---|---|---|---|
 | march_typical, bit errors | 0 | 0 of 384 at tt | 0 of 384 at tt | met |
 | march_fast, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
-| access_fast | 2.5 ns | 4.638 ns at ss_cold (tt 2.954, ff_hot 2.127, sf_hot 3.357, fs_cold 2.710) | 2.343 ns at ss_cold | not met |
-| access_fast_stretch | 1.8 ns | 4.638 ns at ss_cold | 2.343 ns at ss_cold | missed (stretch) |
+| access_fast | 2.5 ns | 4.704 ns at ss_cold (tt 2.989, ff_hot 2.146, sf_hot 3.409, fs_cold 2.740) | 2.343 ns at ss_cold | not met |
+| access_fast_stretch | 1.8 ns | 4.704 ns at ss_cold | 2.343 ns at ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
-| access_lp | 5 ns | 7.906 ns at ss_cold (tt 5.425, ff_hot 4.092, sf_hot 5.951, fs_cold 5.190) | 4.994 ns at ss_cold | not met |
-| split | 40 mV | 35.2 mV at ss_cold with mismatch (tt 64.9, ff_hot 97.2, sf_hot 50.9, fs_cold 88.5); fs_cold samples 1 and 3 without an operating point | 267.95 mV worst, without the drawn column (CI run of db49f5c) | not met |
+| access_lp | 5 ns | 7.970 ns at ss_cold (tt 5.465, ff_hot 4.121, sf_hot 5.995, fs_cold 5.221) | 4.994 ns at ss_cold | not met |
+| split | 40 mV | 49.2 mV at ss_cold with mismatch over 14 of 15 runs (tt 79.3, ff_hot 114.4, sf_hot 65.5, fs_cold 89.9); fs_cold sample 3 without an operating point | 267.95 mV worst, without the drawn column (CI run of db49f5c) | not met (one run without a value) |
 | offset_fast, sigma | 4 mV | 1.37 to 2.40 mV (tt 1.87, ss_cold 1.37, ff_hot 2.40, sf_hot 2.17, fs_cold 1.55); sf_hot sample 11 lost its operating point in one bisection step | 1.59 to 2.33 mV, 30 samples a corner | not met (one run without a value) |
 | offset_lp, sigma | 4 mV | 1.82 to 3.40 mV (tt 2.20, ss_cold 2.06, ff_hot 3.40, sf_hot 2.53, fs_cold 1.82); the same run | 1.23 to 1.85 mV | not met (one run without a value) |
-| supply_current | 0.5 mA | 0.524 mA at tt | 0.431 mA at tt | not met |
-| supply_current_lp_stretch | 0.1 mA | 0.158 mA at tt | 0.132 mA at tt (`signoff sim`, commit d2fcaf6) | missed (stretch) |
-| standby_current | 1 uA | 1.167 uA at ff_hot | 1.170 uA | not met |
+| supply_current | 0.5 mA | 0.533 mA at tt | 0.431 mA at tt | not met |
+| supply_current_lp_stretch | 0.1 mA | no value: bit 3 read wrong in cycle 4 at tt; 0.159 mA with the synthesised controller (`signoff sim`) | 0.132 mA at tt (`signoff sim`, commit d2fcaf6) | missed (stretch) |
+| standby_current | 1 uA | 1.179 uA at ff_hot | 1.170 uA | not met |
 | bias_stability | 45 deg | 71.4 deg at ff_hot (tail bias schematic) | 71.4 deg | met |
 | bias_startup | 100 ns | 79.2 ns at ss_cold (tail bias schematic) | 79.2 ns | met |
+| model_agreement | 15 % | 5.68 % at ff_hot (tt 3.84, ss_cold 4.28, sf_hot 5.52, fs_cold 4.34); model against one transistor read | | met |
+| logic_bench, failures | 0 | 0 (logic, model and controller RTL) | | met |
+| logic_reset, unknown outputs | 0 | 0 (logic) | | met |
+| flow_setup | 0 ns | 0.000 ns (latch inputs; 0.082 ns at the column select, slow corner) | | met |
+| flow_hold | 0 ns | 0.061 ns | | met |
+| flow_violations | 0 | 0 | | met |
 | setup_hold_reads (own row) | 0 | 0 of 288 bits at ss_cold and fs_cold | 0 of 288 | met |
 | mode_change_reads (own row) | 0 | 0 of 272 bits at sf_hot | 0 of 272 | met |
 | sae_to_q (sense column alone) | 0.65 ns | see Sense column layout | | not met |
 
-Every unmet row stands in `signoff/pending` with its figure and attempts. The drawn column reads every bit of both marches right at every corner, but it is slow: its latch clock comes 1.3 ns after SAE against 0.4 ns on the schematic, so both access times miss. The data-line keeper that mended the low-power reads keeps the pair at full current for the rest of SAE, and supply_current went from 0.480 to 0.524 mA with it. The smallest split at SAE with mismatch is 35 mV at ss_cold, against a mean near 80 mV, because the cell mismatch spreads the splits by 14 to 15 mV. The model, the controller's logic bench, the flow and the datasheet are not built yet.
+Every unmet row stands in `signoff/pending` with its figure and attempts. The drawn column reads every bit of both marches right at every corner, but it is slow: its latch clock comes 1.3 ns after SAE against 0.4 ns on the schematic, so both access times miss. With the routed controller, continuous low-power reads at tt in idd_lp read one bit wrong, which the marches do not show (doc/failures.md). The data-line keeper that mended the low-power reads keeps the pair at full current for the rest of SAE, and supply_current went from 0.480 to 0.524 mA with it, and to 0.533 mA with the routed controller. The split and offset rows miss only by runs that lose their operating point.
 
 ### Offset budget
 
@@ -102,27 +108,27 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 
 | Bench | Circuit | Prints | Corners in sign-off | Analysis time of one run |
 |---|---|---|---|---|
-| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 10.5 to 11.4 min |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 24.9 to 28.8 min |
-| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 2.4 to 5.4 min a sample |
-| offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 17 to 37 s a sample |
-| idd_read | macro, reads at 100 MHz | idd_ma | tt | 3.2 min |
-| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 3.0 min |
-| standby | macro, clock stopped, STBY high | istby_ua and each block's share | ff_hot | 2.6 min |
-| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 4.7 to 4.8 min |
-| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 4.9 min |
+| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 19.5 to 20.7 min |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 31.9 to 38.8 min |
+| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | 2.6 to 6.2 min a sample |
+| offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 22 to 47 s a sample |
+| idd_read | macro, reads at 100 MHz | idd_ma | tt | 3.4 min |
+| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 3.3 min |
+| standby | macro, clock stopped, STBY high | istby_ua and each block's share | ff_hot | 2.0 min |
+| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 4.7 to 5.2 min |
+| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 4.7 min |
 | bias_loop | tail bias, loop broken at the tail gate, both settings | phase_margin_deg | all five | under 1 s |
-| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 10 to 12 s |
-| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 2 s |
-| model | block runs for the model's parameters, the model's March C-, one fast-mode read of the macro | access_error_pct, model_access_ns, transistor_access_ns, each parameter | all five | 2.1 to 2.8 min |
+| bias_startup | four tail biases and tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 8 to 12 s |
+| column_sae_q | drawn sense column, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 3 to 4 s |
+| model | block runs for the model's parameters, the model's March C-, one fast-mode read of the macro | access_error_pct, model_access_ns, transistor_access_ns, each parameter | all five | 2.1 to 2.8 min (CPU, loaded machine) |
 | cell_sigma | 64 bitcells, read current under mismatch, no row | cell_current_sigma_pct | `signoff sim --samples 4` only | 2 s |
-| logic | cocotb bench around the model and the Icarus reset test | failures, unknown_outputs | none (logic) | 3 s |
-| flow | controller through the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, violations | none (the flow's own slow and fast corners) | 70 s |
+| logic | cocotb bench around the model and the Icarus reset test | failures, unknown_outputs | none (logic) | 3 s (CPU) |
+| flow | controller through the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, violations | none (the flow's own slow and fast corners) | 55 s (CPU), 70 s on 2 cores |
 | ctrl_timing | controller alone, outside sign-off | level_errors, order_errors, path times | | |
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The times are ngspice's own total analysis time of each single-threaded run in the CI run of commit fc7f484, with up to eight runs at a time on the 8-core machine. Each bench appends it to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py` after sign-off. It is elapsed time, not CPU time: the same standby deck took 155 s in that run and 77 s in the next, so the short benches' times above are upper bounds, and no bench was timed on an idle machine. The whole CI run took 320 CPU-minutes of user time (`.ci/run` under /usr/bin/time, 44 minutes on 8 cores) against the budget of 200, and the analysis times of all sign-off runs add up to 324 minutes, of which the two marches take 185, split 63 and offset 50 (`cpu_budget` in `signoff/pending`). No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
+The ngspice times are its own total analysis time of each single-threaded run in the CI run of commit 874eddd, with up to eight runs at a time on the 8-core machine. Each bench appends it to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py` after sign-off. It is elapsed time, not CPU time: the same standby deck took 155 s in one earlier run and 77 s in the next, so the short benches' times are upper bounds, and no bench was timed on an idle machine. The model, logic and flow benches are commands and give no ngspice time, so their CPU times come from `/usr/bin/time` around one `signoff sim` while other runs shared the machine. The whole CI run took 483 CPU-minutes of user time (`.ci/run` under /usr/bin/time, 70.8 minutes on 8 cores) against the budget of 200, and the analysis times of all sign-off runs add up to 454 minutes, of which the two marches take 280, split 83 and offset 66 (`cpu_budget` in `signoff/pending`). The offset bench, whose circuit has not changed, took 66 minutes against 50 in the CI run of commit fc7f484 (320 CPU-minutes, 44 minutes), so that machine was faster. On a 2-core machine CI would take about four hours, beyond its 120-minute limit. No bench caps its step under 0.5 ns. The macro and column benches print at 0.5 ns or more; the offset bench prints at 10 ps under a 0.5 ns cap (`step_cap` in `signoff/pending`). The march benches set `minutes` to 30 and 60.
 
 ## Model
 
@@ -139,7 +145,7 @@ The parameters come from block runs at the corner in the model bench (benches/mo
 
 `make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
 
-The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
+The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit 874eddd the model gave 2.847 ns at tt against 2.960 ns on transistors, and 4.451 against 4.651 ns at ss_cold, an error of 3.8 to 5.7 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
 
 ## Controller logic and flow
 

@@ -19,7 +19,7 @@ Every figure in this datasheet names its source: the schematic, the extracted se
 | STBY | input | 1 powers the tail bias down and blocks accesses. It acts with the clock stopped. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
-Q is specified into the D pin of an sg13g2_dfrbp_1 flip-flop and 10 fF of wire.
+Q is specified into the D pin of an sg13g2_dfrbp_1 flip-flop and 10 fF of wire. The output latch has no reset, so Q is undefined after power-up until the first read, and RST_N does not change it.
 
 ## Operation
 
@@ -37,14 +37,16 @@ The timing diagram is drawn from a transistor run of one fast-mode read at tt, i
 |---|---|---|---|
 | Clock frequency, at most | 100 MHz | 25 MHz | specification |
 | Setup of every input before CLK rises | 1.0 ns | 1.0 ns | setup_hold bench, 0 bit errors at ss_cold and fs_cold |
-| Hold of every input after CLK rises | 0.2 ns | 0.2 ns | setup_hold bench |
-| Read access, CLK to Q, tt | 2.954 ns | 5.425 ns | extracted column |
-| Read access, CLK to Q, worst corner (ss_cold) | 4.638 ns (missed, limit 2.5 ns) | 7.906 ns (missed, limit 5 ns) | extracted column |
+| Hold of every input after CLK rises | 0.2 ns | 0.2 ns | setup_hold bench; flow hold slack 0.061 ns |
+| Read access, CLK to Q, tt | 2.989 ns | 5.465 ns | extracted column |
+| Read access, CLK to Q, ff_hot | 2.146 ns | 4.121 ns | extracted column |
+| Read access, CLK to Q, worst corner (ss_cold) | 4.704 ns (missed, limit 2.5 ns) | 7.970 ns (missed, limit 5 ns) | extracted column |
 | Read access, ss_cold, schematic column | 2.343 ns | 4.994 ns | schematic |
+| Read access, tt | 2.847 ns | | model, 3.8 % from the transistor read |
 
 Both access times are missed on the extracted column at every corner but ff_hot, because the drawn sense column is two to three times slower than its schematic (see Results). Allow for the worst-corner figure until a redrawn column meets the limit.
 
-The address must be stable for the setup time before CLK rises, because the row and column are decoded through the transparent latches ahead of the edge. At ss_cold the column select settles 0.8 ns after the address, and the wrong word line opened below 0.24 ns of setup in a sweep of the controller alone.
+The address must be stable for the setup time before CLK rises, because the row and column are decoded through the transparent latches ahead of the edge. The flow times the column select with 0.082 ns to spare at the slow Liberty corner, and the wrong word line opened below 0.24 ns of setup in a sweep of the controller alone at ss_cold.
 
 ## Modes, standby and reset
 
@@ -58,9 +60,11 @@ RST_N clears the input latches, so the macro is idle while RST_N is low. Hold RS
 
 | Condition | Current | Limit | Source |
 |---|---|---|---|
-| Continuous reads at 100 MHz, fast mode, tt | 0.524 mA (missed) | 0.5 mA | extracted column |
-| Continuous reads at 25 MHz, low-power mode, tt | 0.158 mA (stretch missed) | 0.1 mA | extracted column |
-| Standby, clock stopped low, STBY high, ff_hot | 1.167 uA (missed) | 1 uA | extracted column |
+| Continuous reads at 100 MHz, fast mode, tt | 0.533 mA (missed) | 0.5 mA | extracted column |
+| Continuous reads at 25 MHz, low-power mode, tt | 0.159 mA (stretch missed), with the synthesised controller | 0.1 mA | extracted column |
+| Standby, clock stopped low, STBY high, ff_hot | 1.179 uA (missed) | 1 uA | extracted column |
+
+With the routed controller the low-power current bench reads one bit wrong at tt, so it gives no current, and the figure above comes from the same bench with the controller as synthesised. See Results.
 
 ### Leakage by block
 
@@ -68,41 +72,49 @@ Standby at ff_hot (1.32 V, 85 C), clock stopped low, STBY high, from the standby
 
 | Block | Current (uA) |
 |---|---|
-| Controller (kit cells) | 0.415 |
+| Controller (kit cells) | 0.427 |
 | Array (bit lines 0.109 of it) | 0.399 |
-| Four sense columns | 0.227 |
+| Four sense columns | 0.225 |
 | Row decoder | 0.128 |
-| Total | 1.167 |
+| Total | 1.179 |
 
-The controller's input latches and delay cells and the bitcells leak most. The standby figures are from the extracted column of the CI run of commit 26e5a8e, before the controller was routed.
+The controller's input latches and delay cells and the bitcells leak most.
 
 ## Area
 
 | Block | Size | Source |
 |---|---|---|
 | Sense column, one of four | 282.4 x 61.1 um (17,260 um2) | drawn, DRC clean, LVS matched |
+| Controller | 754.8 um2 of kit cells (45 cells) on a 61.2 x 61.2 um core | placed and routed by the stock OpenROAD flow |
 
 ![Drawn sense column](sense_column.png)
 
-The column is drawn by scripts/layout/sense_column.py. It is a first layout, routed through one channel, and is far larger than the plan's 4,000 um2. The array, the decoder and the macro as a whole are not drawn.
+The column is drawn by scripts/layout/sense_column.py. It is a first layout, routed through one channel, and is far larger than the plan's 4,000 um2. The controller's core is set by the kit's power grid, not by its cells. The array, the decoder and the macro as a whole are not drawn.
 
 ## Results
 
-The table gives every row of the specification with its figure. Unless noted, the transistor figures come from the CI run of commit fc7f484, with the extracted sense column and the synthesised controller.
+The table gives every row of the specification with its figure. The transistor figures come from the CI run of commit 874eddd, with the extracted sense column and the routed controller.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | March at tt, bit errors | 0 | 0 of 384 | extracted column | met |
 | March, fast mode, every corner | 0 | 0 of 384 | extracted column | met |
 | March, low-power mode, every corner | 0 | 0 of 384 | extracted column | met |
-| Fast access, worst corner | 2.5 ns | 4.638 ns at ss_cold | extracted column | missed |
-| Fast access, stretch | 1.8 ns | 4.638 ns at ss_cold | extracted column | missed |
-| Low-power access, worst corner | 5 ns | 7.906 ns at ss_cold | extracted column | missed |
+| Fast access, worst corner | 2.5 ns | 4.704 ns at ss_cold | extracted column | missed |
+| Fast access, stretch | 1.8 ns | 4.704 ns at ss_cold | extracted column | missed |
+| Low-power access, worst corner | 5 ns | 7.970 ns at ss_cold | extracted column | missed |
 | Offset sigma, fast mode | 4 mV | 1.37 to 2.40 mV, one run of 150 without a value | extracted column | missed |
 | Offset sigma, low-power mode | 4 mV | 1.82 to 3.40 mV, the same run without a value | extracted column | missed |
-| Data-line split, weakest cell | 40 mV | 35.2 mV at ss_cold | extracted column | missed |
-| Supply current, fast mode, tt | 0.5 mA | 0.524 mA | extracted column | missed |
-| Supply current, low-power mode, stretch | 0.1 mA | 0.158 mA | extracted column | missed |
-| Standby current, ff_hot | 1 uA | 1.167 uA | extracted column | missed |
+| Data-line split, weakest cell | 40 mV | 49.2 mV at ss_cold over 14 runs, one run of 15 without a value | extracted column | missed |
+| Supply current, fast mode, tt | 0.5 mA | 0.533 mA | extracted column | missed |
+| Supply current, low-power mode, stretch | 0.1 mA | no value (a wrong read); 0.159 mA with the synthesised controller | extracted column | missed |
+| Standby current, ff_hot | 1 uA | 1.179 uA | extracted column | missed |
 | Bias loop phase margin | 45 deg | 71.4 deg | schematic tail bias | met |
 | Bias settling | 100 ns | 79.2 ns | schematic tail bias | met |
+| Model against transistors, fast access | 15 % | 5.68 % at ff_hot, 3.84 % at tt | model and extracted column | met |
+| Controller bench around the model, failures | 0 | 0 | logic | met |
+| Reset test, unknown outputs | 0 | 0 | logic | met |
+| Flow setup and hold slack | 0 ns | 0.000 and 0.061 ns | routed controller | met |
+| Flow routing violations | 0 | 0 | routed controller | met |
+
+A row without a value is missed, because a run that loses its operating point gives no figure. The model estimates the read yield at 100 % at 3, 4 and 5 offset sigmas at tt, but its split is 1.7 times the transistors', so that estimate is optimistic.

@@ -268,7 +268,7 @@ With the delay chain, CLK and the hold gates kept as drawn, the flow's tree buil
 
 ## Model split larger than the transistors'
 
-The model's linear discharge gives 1.7 times the transistor split at SAE at every corner (179 against 103 mV at tt in the model bench), because it starts the discharge at the word line's 50 % point at full cell current and leaves out the data line's lag behind the bit line through the mux. The access still agrees within 3.2 to 4.7 %, because tau is only 0.03 to 0.11 ns. Not fixed; the model's split and yield figures are marked as optimistic.
+The model's linear discharge gives 1.7 times the transistor split at SAE at every corner (179 against 108 mV at tt in the model bench of the CI run of commit 874eddd), because it starts the discharge at the word line's 50 % point at full cell current and leaves out the data line's lag behind the bit line through the mux. The access still agrees within 3.8 to 5.7 % at the five corners (CI run of commit 874eddd), because tau is only 0.03 to 0.11 ns. Not fixed; the model's split and yield figures are marked as optimistic.
 
 ## Model bench over its CPU share
 
