@@ -169,3 +169,8 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
      - Risks a user who reads Q before the first read.
      - Not changed; the datasheet says that Q is valid only after the first read.
      - Datasheet, Pins.
+   * - 30
+     - With the routed controller, idd_lp at tt reads bit 3 wrong in cycle 4 at its 0.5 ns print step and right under a 100 ps cap or at a 0.25 ns print step (0.161 mA), while the synthesised controller reads right at 0.5 ns. The marches at every corner read right.
+     - Blocks supply_current_lp_stretch (no value); shows that finding 20 still stands.
+     - Not fixed in this version. The reading benches need breakpoints across the 0.6 ns after each latch clock edge; no bench caps its whole run.
+     - ``idd_lp`` at tt; the 100 ps comparison in ``doc/failures.md``.

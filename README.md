@@ -51,7 +51,7 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | mode_change_reads (own row) | 0 | 0 of 272 bits at sf_hot | 0 of 272 | met |
 | sae_to_q (sense column alone) | 0.65 ns | see Sense column layout | | not met |
 
-Every unmet row stands in `signoff/pending` with its figure and attempts. The drawn column reads every bit of both marches right at every corner, but it is slow: its latch clock comes 1.3 ns after SAE against 0.4 ns on the schematic, so both access times miss. With the routed controller, continuous low-power reads at tt in idd_lp read one bit wrong, which the marches do not show (doc/failures.md). The data-line keeper that mended the low-power reads keeps the pair at full current for the rest of SAE, and supply_current went from 0.480 to 0.524 mA with it, and to 0.533 mA with the routed controller. The split and offset rows miss only by runs that lose their operating point.
+Every unmet row stands in `signoff/pending` with its figure and attempts. The drawn column reads every bit of both marches right at every corner, but it is slow: its latch clock comes 1.3 ns after SAE against 0.4 ns on the schematic, so both access times miss. With the routed controller, continuous low-power reads at tt in idd_lp read one bit wrong at the 0.5 ns print step and right under a 100 ps cap, so the solver still steps across the latch decision (doc/failures.md). The data-line keeper that mended the low-power reads keeps the pair at full current for the rest of SAE, and supply_current went from 0.480 to 0.524 mA with it, and to 0.533 mA with the routed controller. The split and offset rows miss only by runs that lose their operating point.
 
 ### Offset budget
 

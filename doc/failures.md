@@ -273,3 +273,7 @@ The model's linear discharge gives 1.7 times the transistor split at SAE at ever
 ## Model bench over its CPU share
 
 The model bench takes 2.1 to 2.8 CPU-minutes a corner against the plan's 2 (`/usr/bin/time` around `signoff sim ... model` on a loaded machine). The transistor read spends about 55 s on its operating point in gmin stepping with `.ic` on all 512 cell nodes. `.nodeset` halved that but left the cells without a preset at their metastable point (0.54 V), so `.ic` stays.
+
+## Low-power reads wrong in idd_lp with the routed controller
+
+With the routed controller, idd_lp at tt read bit 3 wrong in cycle 4 and let it cross VDD/2 in cycle 5, where it should hold, in the CI run of commit 874eddd and again in `signoff sim` at tt, so its post step failed and supply_current_lp_stretch got no value. The same deck with the synthesised controller read right (0.159 mA). With the routed controller, a 100 ps step cap read right (0.161 mA), and so did a 0.25 ns print step (0.161 mA), while a 20 ps cap stopped at 90 ns on 'timestep too small' in a bias npn13G2 of column 3. The wrong bit therefore follows the solver's step across the sense latch's decision, not the controller: the routed netlist moves SAE by some 30 ps and with it the points where the solver steps. The bench is left at its 0.5 ns print step, because a step cap over the whole run is not the fix. The decision needs breakpoints across the 0.6 ns after each latch clock edge, which the reading benches do not have yet.
