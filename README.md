@@ -1,6 +1,6 @@
 # kudsa13
 
-kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro in IHP SG13G2, for the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns. A 4:1 column mux puts one bit-line pair of each column group on a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves the read. The tail of each pair runs in triode, and a replica of one pair unit and of the tail sets its gate. A SPEED pin selects fast sensing for 100 MHz or low-power sensing for 25 MHz, and a STBY pin powers the bias down. Every block is transistors in ngspice, and the cycle controller is synthesised onto sg13g2_stdcell and simulated as the kit's cell netlists.
+kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro in IHP SG13G2, for the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns. A 4:1 column mux puts one bit-line pair of each column group on a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves the read. The tail of each pair runs in triode, and a replica of one pair unit and of the tail sets its gate. A SPEED pin selects fast sensing for 100 MHz or low-power sensing for 25 MHz, and a STBY pin powers the bias down. Every block is transistors in ngspice, and the cycle controller is synthesised onto sg13g2_stdcell, placed and routed by the kit's stock OpenROAD flow, and simulated as the kit's cell netlists with its routed wiring. A real-number SystemVerilog model of the macro, whose parameters come from block simulations at each corner, runs March C- over all 256 bits and carries the controller's logic bench. The datasheet is doc/datasheet.md.
 
 ```
  CLK RST_N CE WE A[5:0] D[3:0] SPEED STBY
@@ -189,7 +189,7 @@ Build and check the column as follows:
 | SAE to Q, schematic | 0.93 ns at tt, 1.42 ns at ss_cold, 0.70 ns at ff_hot |
 | SAE to Q, extracted | 2.24 ns at tt, 3.66 ns at ss_cold, 1.58 ns at ff_hot |
 
-The figures are from `signoff run signoff/sense_column.toml` on the column of commit fc7f484 (the extracted netlist with selft=0 on each npn13G2) and, for the schematic, `signoff sim --schematic` of column_sae_q at commit b368651, before the data-line keeper, which stays off in that bench. The extracted column reads correctly at every corner but is more than twice as slow as the schematic. On the first drawn column the latch clock arrived 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net, and each SAE pulse pulled the bias line down by 0.09 V as it charged the tail gate's wiring. The latch enlarged for the offset has added to both. SAE to Q is listed in `signoff/pending`.
+The figures are from `signoff run signoff/sense_column.toml` on the column of commit fc7f484, unchanged since and giving the same figures in the CI run of commit 874eddd (the extracted netlist with selft=0 on each npn13G2) and, for the schematic, `signoff sim --schematic` of column_sae_q at commit b368651, before the data-line keeper, which stays off in that bench. The extracted column reads correctly at every corner but is more than twice as slow as the schematic. On the first drawn column the latch clock arrived 1.2 ns after SAE at tt instead of 0.37 ns, because the 47 kOhm rhigh and the small inverters of the delay path drive 4 to 17 fF of wiring on each net, and each SAE pulse pulled the bias line down by 0.09 V as it charged the tail gate's wiring. The latch enlarged for the offset has added to both. SAE to Q is listed in `signoff/pending`.
 
 `make picture` redraws doc/sense_column.png from the GDS with the klayout package.
 

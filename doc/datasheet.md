@@ -64,7 +64,7 @@ RST_N clears the input latches, so the macro is idle while RST_N is low. Hold RS
 | Continuous reads at 25 MHz, low-power mode, tt | 0.159 mA (stretch missed), with the synthesised controller | 0.1 mA | extracted column |
 | Standby, clock stopped low, STBY high, ff_hot | 1.179 uA (missed) | 1 uA | extracted column |
 
-With the routed controller the low-power current bench reads one bit wrong at tt at its 0.5 ns print step, so it gives no current. The same bench reads right under a 100 ps step cap (0.161 mA), which shows a simulation artefact at the latch decision rather than a fault of the macro, but it stands as missed until the bench resolves the decision. The figure above comes from the bench with the controller as synthesised.
+With the routed controller the low-power current bench reads one bit wrong at tt at its 0.5 ns print step, so it gives no current. The same bench reads right under a 100 ps step cap (0.161 mA), which points at the solver's step across the latch decision rather than at the macro, but it stands as missed until the bench resolves the decision. The figure above comes from the bench with the controller as synthesised.
 
 ### Leakage by block
 
