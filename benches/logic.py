@@ -12,11 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from kudsa13.params import ParamError, plusargs, read_params  # noqa: E402
+from kudsa13.params import MODEL_SOURCES, ParamError, plusargs, read_params  # noqa: E402
 
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES = [ROOT / "rtl/kudsa13_ctrl.sv", ROOT / "rtl/sae_chain.sv", ROOT / "model/kudsa13_model.sv",
-           KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
 RESET_SAMPLES = 2 * 8 * 4
 MIN_CHECKS = 1800
 MIN_READS = 2 * 5 * 64 + 200
@@ -39,7 +36,7 @@ def reset_test(workdir, values):
     print("logic: reset test, compiling", flush=True)
     program = workdir / "reset_tb.vvp"
     command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(program)]
-    command += [str(source) for source in SOURCES + [ROOT / "tests/logic/reset_tb.sv"]]
+    command += [str(source) for source in MODEL_SOURCES + [ROOT / "tests/logic/reset_tb.sv"]]
     result = subprocess.run(command, capture_output=True, text=True)
     (workdir / "reset_build.log").write_text(result.stderr)
     if result.returncode != 0 or not program.is_file():

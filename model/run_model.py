@@ -2,7 +2,6 @@
 """Run the kudsa13 model's March C- in Icarus and print its figures."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -10,11 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from kudsa13.params import ParamError, plusargs, read_params  # noqa: E402
+from kudsa13.params import MODEL_SOURCES, ParamError, plusargs, read_params  # noqa: E402
 
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES = [ROOT / "rtl/kudsa13_ctrl.sv", ROOT / "rtl/sae_chain.sv", ROOT / "model/kudsa13_model.sv",
-           KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
 READS = 2 * 5 * 64
 FIGURES = ["model_access_fast_ns", "model_access_lp_ns", "model_split_min_fast_mv", "model_split_min_lp_mv",
            "model_bit_errors_fast", "model_bit_errors_lp", "model_reads"] + [
@@ -29,11 +25,11 @@ def fail(message):
 
 def compile_model(testbench, top, workdir):
     """Compile the model, the controller, the kit cells and a testbench; return the vvp file."""
-    for source in SOURCES + [testbench]:
+    for source in MODEL_SOURCES + [testbench]:
         if not Path(source).is_file():
             fail(f"missing source {source}")
     output = Path(workdir) / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(s) for s in SOURCES + [testbench]]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(s) for s in MODEL_SOURCES + [testbench]]
     result = subprocess.run(command, capture_output=True, text=True)
     # The kit's cell models draw 'sorry' notes on their specify blocks; only errors count
     errors = [line for line in result.stderr.splitlines() if "sorry: ifnone" not in line]

@@ -1,6 +1,15 @@
-"""kudsa13 model parameter files"""
+"""kudsa13 model: its sources and parameter files"""
 
 import math
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+
+# controller RTL, model and the kit's zero-delay cell models
+MODEL_SOURCES = [ROOT / "rtl/kudsa13_ctrl.sv", ROOT / "rtl/sae_chain.sv", ROOT / "model/kudsa13_model.sv",
+                 KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
 
 NAMES = ("corner", "vdd_v", "t_wl_ns", "t_sae_fast_ns", "t_sae_lp_ns", "i_cell_ua", "i_cell_sigma_pct", "c_dl_ff",
          "gain_fast", "gain_lp", "sigma_fast_mv", "sigma_lp_mv", "t_sq_fast_ns", "t_sq_lp_ns",

@@ -2,7 +2,6 @@
 """Build the model for cocotb in Icarus and run the controller bench."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,11 +9,8 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
-from kudsa13.params import plusargs, read_params  # noqa: E402
+from kudsa13.params import MODEL_SOURCES, plusargs, read_params  # noqa: E402
 
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES = [ROOT / "rtl/kudsa13_ctrl.sv", ROOT / "rtl/sae_chain.sv", ROOT / "model/kudsa13_model.sv",
-           KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
 
 
 def main():
@@ -25,7 +21,7 @@ def main():
     workdir = Path(args.workdir).resolve()
 
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="kudsa13_model", build_dir=workdir / "sim_build",
+    runner.build(sources=MODEL_SOURCES, hdl_toplevel="kudsa13_model", build_dir=workdir / "sim_build",
                  timescale=("1ns", "1ps"), always=True, log_file=workdir / "build.log")
     runner.test(test_module="kudsa13_bench", hdl_toplevel="kudsa13_model", test_dir=workdir, seed=13,
                 plusargs=plusargs(read_params(args.params)) + ["+nominal"],
