@@ -174,3 +174,8 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
      - Blocks supply_current_lp_stretch (no value); shows that finding 20 still stands.
      - Not fixed in this version. The reading benches need breakpoints across the 0.6 ns after each latch clock edge; no bench caps its whole run.
      - ``idd_lp`` at tt; the 100 ps comparison in ``doc/failures.md``.
+   * - 31
+     - The model bench's controller block run includes the synthesised controller, while its transistor read and every macro bench include the routed one, whose word line and SAE come 12 and 29 ps later at tt.
+     - The model's t_wl and t_sae are early by that much; model_agreement is still met at 3.8 to 5.7 %.
+     - Not fixed; ``model_controller_netlist`` in ``signoff/pending``.
+     - ``model`` bench at every corner.

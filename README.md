@@ -141,7 +141,7 @@ model/kudsa13_model.sv is a real-number SystemVerilog model of the macro with th
 | pair and offset | margin = s(t_sae) - offset, with one seeded draw of the offset for each column and mode; a margin at or below zero reads the wrong bit |
 | latch and Q | access = t_sae + t_sq + tau ln(40 mV / margin) |
 
-The parameters come from block runs at the corner in the model bench (benches/model.py): 64 bitcells for the cell current, one bit line with its 16 cells and the extracted column for the line capacitance, the controller netlist with the decoder and one row of cells for t_wl and t_sae, and the extracted column with splits of 40 and 10 mV for the pair's gain, t_sq and tau. The offset sigmas are those of the offset rows, and the cell-current sigma comes from the cell_sigma bench under mismatch (both typed into benches/model_sigmas.txt, which names the runs). model/kudsa13_tt.params is the parameter file of the typical corner, written by `make model-params`.
+The parameters come from block runs at the corner in the model bench (benches/model.py): 64 bitcells for the cell current, one bit line with its 16 cells and the extracted column for the line capacitance, the synthesised controller netlist (build/ctrl/kudsa13_ctrl.sp, not yet the routed one that the macro benches include) with the decoder and one row of cells for t_wl and t_sae, and the extracted column with splits of 40 and 10 mV for the pair's gain, t_sq and tau. The offset sigmas are those of the offset rows, and the cell-current sigma comes from the cell_sigma bench under mismatch (both typed into benches/model_sigmas.txt, which names the runs). model/kudsa13_tt.params is the parameter file of the typical corner, written by `make model-params`.
 
 `make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
 

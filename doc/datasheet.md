@@ -2,7 +2,7 @@
 
 kudsa13 is a 256-bit single-port synchronous SRAM, 64 words of 4 bits, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 85 C. It is meant as the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns of 6T cells. A 4:1 column mux connects one bit-line pair of each column group to a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves each read. You select fast sensing for 100 MHz or low-power sensing for 25 MHz with the SPEED pin, and STBY powers the sense bias down while the array keeps its data.
 
-Every figure in this datasheet names its source: the schematic, the extracted sense column in the macro, or the model. Figures marked as missed do not meet the specification's limit; they are listed under Results.
+Every figure in this datasheet names its source: the schematic, the extracted sense column in the macro, or the model. Unless a figure names another run, the transistor and model figures come from the CI run of commit 874eddd, which simulated the extracted sense column and the routed controller in the macro. Figures marked as missed do not meet the specification's limit; they are listed under Results.
 
 ## Pins
 
@@ -61,7 +61,7 @@ RST_N clears the input latches, so the macro is idle while RST_N is low. Hold RS
 | Condition | Current | Limit | Source |
 |---|---|---|---|
 | Continuous reads at 100 MHz, fast mode, tt | 0.533 mA (missed) | 0.5 mA | extracted column |
-| Continuous reads at 25 MHz, low-power mode, tt | 0.159 mA (stretch missed), with the synthesised controller | 0.1 mA | extracted column |
+| Continuous reads at 25 MHz, low-power mode, tt | 0.159 mA (stretch missed), with the synthesised controller (`signoff sim` of idd_lp at commit 874eddd) | 0.1 mA | extracted column |
 | Standby, clock stopped low, STBY high, ff_hot | 1.179 uA (missed) | 1 uA | extracted column |
 
 With the routed controller the low-power current bench reads one bit wrong at tt at its 0.5 ns print step, so it gives no current. The same bench reads right under a 100 ps step cap (0.161 mA), which points at the solver's step across the latch decision rather than at the macro, but it stands as missed until the bench resolves the decision. The figure above comes from the bench with the controller as synthesised.

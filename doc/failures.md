@@ -277,3 +277,7 @@ The model bench takes 2.1 to 2.8 CPU-minutes a corner against the plan's 2 (`/us
 ## Low-power reads wrong in idd_lp with the routed controller
 
 With the routed controller, idd_lp at tt read bit 3 wrong in cycle 4 and let it cross VDD/2 in cycle 5, where it should hold, in the CI run of commit 874eddd and again in `signoff sim` at tt, so its post step failed and supply_current_lp_stretch got no value. The same deck with the synthesised controller read right (0.159 mA). With the routed controller, a 100 ps step cap read right (0.161 mA), and so did a 0.25 ns print step (0.161 mA), while a 20 ps cap stopped at 90 ns on 'timestep too small' in a bias npn13G2 of column 3. The wrong bit therefore follows the solver's step across the sense latch's decision, not the controller: the routed netlist moves SAE by some 30 ps and with it the points where the solver steps. The bench is left at its 0.5 ns print step, because a step cap over the whole run is not the fix. The decision needs breakpoints across the 0.6 ns after each latch clock edge, which the reading benches do not have yet.
+
+## Model bench times the synthesised controller
+
+The model bench was written before the routed controller entered the macro, and its controller block run still includes build/ctrl/kudsa13_ctrl.sp, the synthesised netlist without the flow's repair buffers and wiring, while its transistor read includes the routed one. At tt the routed controller lands the word line 12 ps and SAE 29 ps later in march_fast (`signoff sim`), so the model's t_wl and t_sae are that much early. The access error stays within 3.8 to 5.7 % at every corner (CI run of commit 874eddd). Not fixed yet: the block run should take the controller netlist that benches/macro_dut.inc includes (`model_controller_netlist` in signoff/pending).
