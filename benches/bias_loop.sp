@@ -10,14 +10,17 @@ rspeed speed_in speed 1k
 vstby stby_in 0 0
 rstby stby_in stby 1k
 
-xbias speed stby bias pref vdd 0 tail_bias
+xbias speed stby bias vdd 0 tail_bias
 
-* sense latch tail copy on pref, as in sense_amp
-xcopy nr pref vdd vdd sg13_lv_pmos w=2u l=1u
-xcopyd nr nr 0 0 sg13_lv_nmos w=0.3u l=0.5u
+* four column tails on the line, enable switches open
+xtail0 0 bias 0 0 sg13_lv_nmos w=1u l=0.13u ng=4
+xtail1 0 bias 0 0 sg13_lv_nmos w=1u l=0.13u ng=4
+xtail2 0 bias 0 0 sg13_lv_nmos w=1u l=0.13u ng=4
+xtail3 0 bias 0 0 sg13_lv_nmos w=1u l=0.13u ng=4
 
-* replica tail copy driven from the break, same size as xmr in tail_bias
-xtail xbias.er gate 0 0 sg13_lv_nmos w=0.25u l=0.13u
+* replica tail and switch copied and driven from the break, as in tail_bias
+xswitch xbias.er vdd copy 0 sg13_lv_nmos w=1u l=0.13u
+xtail copy gate 0 0 sg13_lv_nmos w=0.25u l=0.13u
 
 * break at the tail gate, closed at DC
 lbreak bias gate 1e6
@@ -33,7 +36,7 @@ while k < modes
     alterparam fast=0
     reset
   end
-  alter @n.xbias.xmr.nsg13_lv_nmos[mult]=1e-6
+  alter @n.xbias.xmrs.nsg13_lv_nmos[mult]=1e-6
   op
   echo replica tail current $&@n.xtail.nsg13_lv_nmos[ids]
   ac dec 20 1k 10g

@@ -1,5 +1,4 @@
 Tail bias start-up and mode changes
-.include spice/sense_amp.sp
 .include spice/tail_bias.sp
 
 .param tramp=200n
@@ -11,21 +10,31 @@ rstby stby_in stby 1k
 vspeed speed_in 0 pwl(0 0 {tramp} {vdd} 2000n {vdd} 2000.05n 0 2800n 0 2800.05n {vdd})
 rspeed speed_in speed 1k
 
-* sense amplifiers with SAE high and their bases at the precharge level
-xbias0 speed stby bias0 pref0 vdd 0 tail_bias
-xbias1 speed stby bias1 pref1 vdd 0 tail_bias
-xbias2 speed stby bias2 pref2 vdd 0 tail_bias
-xbias3 speed stby bias3 pref3 vdd 0 tail_bias
-xsense0 vdd vdd vdd speed bias0 pref0 out0 outb0 vdd 0 sense_amp
-xsense1 vdd vdd vdd speed bias1 pref1 out1 outb1 vdd 0 sense_amp
-xsense2 vdd vdd vdd speed bias2 pref2 out2 outb2 vdd 0 sense_amp
-xsense3 vdd vdd vdd speed bias3 pref3 out3 outb3 vdd 0 sense_amp
+* One column's pair, enable switch and tail as in sense_amp, switch closed and
+* bases at the precharge level. The latch would stop the tail once it decides,
+* so the bench keeps only the tail's own path.
+.subckt column_tail bias vdd vss
+xq1 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq2 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq3 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq4 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq5 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq6 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq7 vdd vdd e vss npn13G2 Nx=1 selft=0
+xq8 vdd vdd e vss npn13G2 Nx=1 selft=0
+xmen e vdd d vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmt d bias vss vss sg13_lv_nmos w=1u l=0.13u ng=4
+.ends column_tail
 
-* bias line, estimate: 30 um at 0.2 fF/um
-cbias0 bias0 0 6f
-cbias1 bias1 0 6f
-cbias2 bias2 0 6f
-cbias3 bias3 0 6f
+* shared bias and four column tails
+xbias speed stby bias vdd 0 tail_bias
+xtail0 bias vdd 0 column_tail
+xtail1 bias vdd 0 column_tail
+xtail2 bias vdd 0 column_tail
+xtail3 bias vdd 0 column_tail
+
+* bias line across the four columns, estimate: 60 um at 0.2 fF/um
+cbias bias 0 12f
 
 .option klu
 .tran 0.5n 3600n 0 1n
@@ -34,13 +43,11 @@ cbias3 bias3 0 6f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* Take the tail currents at the tail devices, because the sense latches sit at
-* their balanced point with equal inputs and draw a crowbar current.
-save @n.xsense0.xmt.nsg13_lv_nmos[ids] @n.xsense1.xmt.nsg13_lv_nmos[ids]
-save @n.xsense2.xmt.nsg13_lv_nmos[ids] @n.xsense3.xmt.nsg13_lv_nmos[ids]
+save @n.xtail0.xmt.nsg13_lv_nmos[ids] @n.xtail1.xmt.nsg13_lv_nmos[ids]
+save @n.xtail2.xmt.nsg13_lv_nmos[ids] @n.xtail3.xmt.nsg13_lv_nmos[ids]
 run
 rusage time >> cpu.txt
-let itail = @n.xsense0.xmt.nsg13_lv_nmos[ids]+@n.xsense1.xmt.nsg13_lv_nmos[ids]+@n.xsense2.xmt.nsg13_lv_nmos[ids]+@n.xsense3.xmt.nsg13_lv_nmos[ids]
+let itail = @n.xtail0.xmt.nsg13_lv_nmos[ids]+@n.xtail1.xmt.nsg13_lv_nmos[ids]+@n.xtail2.xmt.nsg13_lv_nmos[ids]+@n.xtail3.xmt.nsg13_lv_nmos[ids]
 wrdata startup.waves itail
 .endc
 .end

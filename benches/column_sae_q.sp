@@ -49,8 +49,11 @@ xprebuf pre_b pre_in vdd 0 sg13g2_buf_1
 vsae sae_in 0 pulse(0 {vdd} {first+2n} 50p 50p 2n {period})
 xsaebuf sae sae_in vdd 0 sg13g2_buf_1
 
+* shared tail bias, here for one column
+xbias speed stby bias vdd 0 tail_bias
+
 * column
-xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed stby q vdd 0 sense_column
+xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed bias q vdd 0 sense_column
 
 * Q load: flip-flop D pin and wire, estimate
 xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1

@@ -1,6 +1,6 @@
 * Sense amplifier
 
-.subckt sense_amp dl dlb sae speed bias pref out outb vdd vss
+.subckt sense_amp dl dlb sae speed bias out outb vdd vss
 
 * pair, dl side
 * Four Nx=1 units a side, each with its own emitter-area draw, halve the
@@ -28,16 +28,34 @@ xrsb mb vdd vss rppd w=0.5u l=35.3u
 xmsa ma speed_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmsb mb speed_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* triode tail and its gate switch
-* The tail is four replica tails wide (1 um against 0.25 um) and carries eight
-* pair units' current. The gate switch passes the bias line while SAE is high
-* and grounds the tail gate otherwise.
-xmt e tg vss vss sg13_lv_nmos w=1u l=0.13u ng=4
-xmgn tg sae bias vss sg13_lv_nmos w=0.6u l=0.13u
-xmgp tg sae_b bias vdd sg13_lv_pmos w=0.6u l=0.13u
-xmgd tg sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+* triode tail under its enable switch
+* The tail's gate stays on the shared bias line, so the tail carries its
+* working current as soon as the switch closes and takes no gate charge from
+* the line. The switch is four tails wide, about a tenth of the tail's
+* resistance, and tail_bias holds a quarter of both, the switch always on.
+xmen e en d vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmt d bias vss vss sg13_lv_nmos w=1u l=0.13u ng=4
 
-* emitter keeper, holds the idle emitter near its working level
+* tail enable, SAE until the latch has decided
+* out and outb both sit high until the latch fires, so the enable follows SAE
+* by two gates and drops once either output falls. SAE sits at the foot of
+* the stack, so a falling output isolates the stack's inner nodes and the
+* enable drops within about 0.2 ns of the decision.
+xmn1 en_b out n1 vss sg13_lv_nmos w=1u l=0.13u
+xmn2 n1 outb n2 vss sg13_lv_nmos w=1u l=0.13u
+xmn3 n2 sae vss vss sg13_lv_nmos w=1u l=0.13u
+xmp1 en_b sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmp2 en_b out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmp3 en_b outb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xme1 en en_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xme2 en en_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+
+* emitter keeper
+* About 1 uA holds the idle emitter 50 to 100 mV above its working level, so
+* the tail discharges it in some 70 ps. Without it the emitter floats up to
+* within 40 mV of the bases after a long idle, and the first read at ss_cold
+* fired the latch before the pair had turned on. The bias line is grounded in
+* standby, which turns the keeper off.
 xmk e bias vss vss sg13_lv_nmos w=0.15u l=2u
 
 * control inverters
@@ -46,48 +64,49 @@ xmi2 sae_b sae vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xmi3 speed_b speed vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmi4 speed_b speed vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* latch clock delay, RC stretched in low-power mode
-* About 47 kOhm into 17 fF adds close to 1 ns in low-power mode, where the
-* pair develops its split at a quarter of the current.
+* latch clock, fast mode
+* SAE through six inverters fires the latch about 0.33 ns after SAE at tt and
+* 0.55 ns at ss_cold, once the collectors carry most of the pair's gain. Four
+* fewer stages fired it at a gain near 1.3 and left 4 to 14 mV of offset.
 xmd1 sd sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmd2 sd sae_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xmx1 sx sd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmx2 sx sd vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xmx3 sy sx vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmx4 sy sx vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xmx5 sz sy vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmx6 sz sy vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xmx7 sw sz vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmx8 sw sz vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xmbn sw speed rd vss sg13_lv_nmos w=0.6u l=0.13u
+xmbp sw speed_b rd vdd sg13_lv_pmos w=0.9u l=0.13u
+
+* latch clock, low-power mode
+* With the bypass open, about 47 kOhm into 17 fF adds close to 1 ns while the
+* pair develops its split at a quarter of the current.
 xrd sd rd vss rhigh w=0.5u l=17.5u
 xmcn rd speed_b cd vss sg13_lv_nmos w=0.3u l=0.13u
 xmcp rd speed cd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmcg cd speed vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcd cd vss cap_cmim w=3.4u l=3.4u
+
+* latch clock driver
 xmd3 clk_b rd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmd4 clk_b rd vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xmd5 clk clk_b vss vss sg13_lv_nmos w=1u l=0.13u
 xmd6 clk clk_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 
-* latch tail current, a copy of the dVbe cell's I2
-* The latch input pair runs from a current source instead of a switch to
-* ground, so it stays in weak inversion and steers its whole current to one
-* side once the collectors are some 0.1 V apart. The losing side then cannot
-* discharge, and the latch has one settled state for a given input. A switched
-* tail let both inputs conduct, and the solver then settled the latch at its
-* balance point or on the wrong side in steps of 0.5 ns. The 40x copy of I2/4
-* gives about 10 I2 while the latch clock is high (a quarter in low-power
-* mode), and the 37 fF on nr absorbs the kick of each latch clock edge.
-xmpr nr pref vdd vdd sg13_lv_pmos w=2u l=1u
-xmpn nr nr vss vss sg13_lv_nmos w=0.3u l=0.5u
-xcnr nr vss cap_cmim w=5u l=5u
-xml0 ns clk nt vss sg13_lv_nmos w=2u l=0.13u
-xmlt nt nr vss vss sg13_lv_nmos w=12u l=0.5u ng=4
-
-* StrongARM latch, gates on the collectors
-* Input pair, cross-coupled pair and resets are sized for matching, since
-* their offset is divided only by the pair's gain. In a run at ff_hot with
-* mismatch on one group at a time, the input pair and the cross-coupled pair
-* gave 2.4 and 2.2 mV of offset at 4/0.3 and 2/0.26 um. With these sizes and
-* the higher pair gain, six samples a corner gave 1.9 to 3.1 mV in fast mode.
-xml1 pa cb ns vss sg13_lv_nmos w=6u l=0.4u ng=2
-xml2 pb ca ns vss sg13_lv_nmos w=6u l=0.4u ng=2
-xml3 outb out pa vss sg13_lv_nmos w=2.5u l=0.35u
-xml4 out outb pb vss sg13_lv_nmos w=2.5u l=0.35u
-xml5 outb out vdd vdd sg13_lv_pmos w=2.5u l=0.35u
-xml6 out outb vdd vdd sg13_lv_pmos w=2.5u l=0.35u
+* StrongARM latch, gates on the collectors, clocked tail
+* The input pair's gates load the collectors, so it is kept at 3/0.2 um, where
+* its offset still divides by the pair's gain of about 7. The cross-coupled
+* pair at L 0.2 um regenerates in some 60 ps at tt.
+xml0 ns clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xml1 pa cb ns vss sg13_lv_nmos w=3u l=0.2u ng=2
+xml2 pb ca ns vss sg13_lv_nmos w=3u l=0.2u ng=2
+xml3 outb out pa vss sg13_lv_nmos w=2u l=0.2u
+xml4 out outb pb vss sg13_lv_nmos w=2u l=0.2u
+xml5 outb out vdd vdd sg13_lv_pmos w=2u l=0.2u
+xml6 out outb vdd vdd sg13_lv_pmos w=2u l=0.2u
 xmr1 outb clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u
 xmr2 out clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u
 xmr3 pa clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u

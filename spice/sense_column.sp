@@ -1,6 +1,6 @@
 * Sense column
 
-.subckt sense_column bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed stby q vdd vss
+.subckt sense_column bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed bias q vdd vss
 
 * bit-line precharge
 xpre0 bl0 blb0 pre_b vdd precharge
@@ -14,8 +14,7 @@ xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb sel0 sel1 sel2 sel3 vdd vss colu
 xwrite dl dlb din wden vdd vss write_driver
 
 * sensing
-xbias speed stby bias pref vdd vss tail_bias
-xsense dl dlb sae speed bias pref out outb vdd vss sense_amp
+xsense dl dlb sae speed bias out outb vdd vss sense_amp
 xout out outb q vdd vss output_latch
 
 .ends sense_column

@@ -1,6 +1,6 @@
 * Tail bias
 
-.subckt tail_bias speed stby bias pref vdd vss
+.subckt tail_bias speed stby bias vdd vss
 
 * dVbe cell, Q1 is the replica of one pair unit
 * Q2 of Nx=8 gives VT ln 8, 54 mV at 25 C, across the PTAT resistor.
@@ -15,16 +15,16 @@ xrp e2 ra vss rppd w=0.5u l=13.4u
 xrs ra er vss rppd w=0.5u l=43u
 xms ra speed er vss sg13_lv_nmos w=10u l=0.13u ng=4
 
-* replica tail
-* A quarter of the main tail at the replica emitter's voltage, carrying both
-* branches, so the main tail carries eight unit currents.
-xmr er bias vss vss sg13_lv_nmos w=0.25u l=0.13u
+* replica tail under an always-on copy of the enable switch
+* A quarter of each column's tail and switch at the replica emitter's voltage,
+* carrying both branches, so every main tail carries eight unit currents.
+xmrs er vdd dr vss sg13_lv_nmos w=1u l=0.13u
+xmr dr bias vss vss sg13_lv_nmos w=0.25u l=0.13u
 
 * collector diodes
 * Wide and in weak inversion, so the collectors sit 0.44 to 0.52 V below the
 * bases, and the replica emitter stays within 3 mV of the pair's.
 xmp1 c1 c1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-* pref, the diode of Q2, also biases the sense latch's tail copy.
 xmp2 pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * error node, a quarter of I1 against a quarter of I2
@@ -65,7 +65,9 @@ xmox x stby_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmoff bias stby vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bias line reservoir
-* Kept small, so the diode's pole stays well above the loop's crossover.
-xcb bias vss cap_cmim w=5u l=5u
+* The four tails' gates hang on this line, and each enable edge couples its
+* tail's drain step onto it. A gate capacitor of about 0.5 pF holds the line
+* within 10 mV of that charge.
+xcb vss bias vss vss sg13_lv_nmos w=10u l=5u ng=2
 
 .ends tail_bias
