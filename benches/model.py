@@ -198,7 +198,8 @@ def line_capacitance(simulator, vdd):
               f"iread bl0 0 pwl(0 0 1.5n 0 1.55n {LINE_CURRENT_UA}u)"]
     ports = array_ports(lambda k: (f"bl{k}", f"blb{k}") if k < 4 else ("vdd", "vdd"), lambda row: "low")
     lines.append(f"xarray {ports} vdd 0 array_slice")
-    lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low low high low q vdd 0 "
+    lines.append("xbias high low bias vdd 0 tail_bias")
+    lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low low high bias q vdd 0 "
                  "sense_column")
     lines += cell_presets("xarray.", [0]) + [".ic v(q)=0"]
     lines += control(["v(xcol.dl)", "v(xcol.dlb)"], ["v(xcol.dl)", "v(xcol.dlb)"], "line", "5n")
@@ -340,7 +341,8 @@ def column_reads(simulator, vdd, speed):
         pairs = " ".join(f"{time:.4f}n {'{vdd}' if level else '0'}" for time, level in points)
         lines.append(f"v{name} {name}_in 0 pwl({pairs})")
     lines += ["xprebuf pre_b pre_in vdd 0 sg13g2_buf_1", "xsaebuf sae sae_in vdd 0 sg13g2_buf_1"]
-    lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low sae speed low q vdd 0 "
+    lines.append("xbias speed low bias vdd 0 tail_bias")
+    lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low sae speed bias q vdd 0 "
                  "sense_column")
     lines += ["xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1", "cq q 0 10f", ".ic v(q)=0"]
     saves = ["v(sae)", "v(q)", "v(xcol.dl)", "v(xcol.dlb)", "v(xcol.xsense_ca)", "v(xcol.xsense_cb)"]

@@ -61,11 +61,14 @@ xarray bl0_cells blb0_cells bl1_cells blb1_cells bl2_cells blb2_cells bl3_cells 
 + bl12_cells blb12_cells bl13_cells blb13_cells bl14_cells blb14_cells bl15_cells blb15_cells
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_array vss array
 
+* tail bias, shared by the four columns, counted with them
+xbias speed stby bias vdd_columns vss tail_bias
+
 * four sense columns
-xcol0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b col0 col1 col2 col3 din0 wden sae speed stby q0 vdd_columns vss sense_column
-xcol1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 pre_b col0 col1 col2 col3 din1 wden sae speed stby q1 vdd_columns vss sense_column
-xcol2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 pre_b col0 col1 col2 col3 din2 wden sae speed stby q2 vdd_columns vss sense_column
-xcol3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 pre_b col0 col1 col2 col3 din3 wden sae speed stby q3 vdd_columns vss sense_column
+xcol0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b col0 col1 col2 col3 din0 wden sae speed bias q0 vdd_columns vss sense_column
+xcol1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 pre_b col0 col1 col2 col3 din1 wden sae speed bias q1 vdd_columns vss sense_column
+xcol2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 pre_b col0 col1 col2 col3 din2 wden sae speed bias q2 vdd_columns vss sense_column
+xcol3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 pre_b col0 col1 col2 col3 din3 wden sae speed bias q3 vdd_columns vss sense_column
 
 * estimates: control wires across four columns, about 60 um at 0.2 fF/um
 cpre pre_b vss 12f
@@ -77,6 +80,7 @@ ccol2 col2 vss 12f
 ccol3 col3 vss 12f
 cspeed speed vss 12f
 cstby stby vss 12f
+cbias bias vss 12f
 
 .ends kudsa13_blocks
 
