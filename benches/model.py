@@ -269,7 +269,7 @@ def controller_timing(simulator, vdd, speed, loads):
     row, select = READS[-1]
     address = march.address_of(row, select)
     lines = simulator.preamble(f"kudsa13 model bench, controller timing, {mode} mode",
-                               ["build/ctrl/kudsa13_ctrl.sp"])
+                               ["build/ctrl/kudsa13_ctrl_routed.sp"])
     lines += array_slice([f"wl{row}"])
     lines += ["vdd vdd 0 {vdd}", "vdrive vdrive 0 {vdd}"]
     # Hold every pin but the reset and the clock, and read the last row of the transistor read
@@ -345,11 +345,13 @@ def column_reads(simulator, vdd, speed):
     lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low sae speed bias q vdd 0 "
                  "sense_column")
     lines += ["xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1", "cq q 0 10f", ".ic v(q)=0"]
-    saves = ["v(sae)", "v(q)", "v(xcol.dl)", "v(xcol.dlb)", "v(xcol.xsense_ca)", "v(xcol.xsense_cb)"]
+    saves = ["v(sae)", "v(q)", "v(xcol.dl)", "v(xcol.dlb)", "v(xcol.xsense_ca)", "v(xcol.xsense_cb)",
+             "v(xcol.xsense_clk)"]
     lines += control(saves, saves, f"column_{mode}", f"{tstop}n")
     simulator.run(f"column_{mode}", "\n".join(lines) + "\n")
 
-    columns = simulator.waves(f"column_{mode}", ["sae", "q", "dl", "dlb", "xsense_ca", "xsense_cb"], tstop * 1e-9)
+    columns = simulator.waves(f"column_{mode}", ["sae", "q", "dl", "dlb", "xsense_ca", "xsense_cb", "xsense_clk"],
+                              tstop * 1e-9)
     time = columns["time"]
     results = []
     for index, split in enumerate(SPLITS_MV):
@@ -366,7 +368,8 @@ def column_reads(simulator, vdd, speed):
         moved = measure.crossings(time, columns["q"], vdd / 2, 0, rise, stop)
         if index > 0 and not moved:
             raise BenchError(f"read {index} in {mode} mode: Q never switches")
-        settled = fall - 0.2e-9
+        # The tail stops once the latch decides, so the gain is taken as the latch fires
+        settled = first_crossing(time, columns["xsense_clk"], vdd / 2, +1, rise, fall, what=f"latch clock of read {index}")
         collector = (measure.value_at(time, columns["xsense_ca"], settled)
                      - measure.value_at(time, columns["xsense_cb"], settled))
         sensed = measure.value_at(time, columns["dl"], settled) - measure.value_at(time, columns["dlb"], settled)

@@ -5,17 +5,19 @@
 * input inverters, equal loads on out and outb
 * Strong pull-ups put the trip point near 0.7 V, so rst and set rise early in
 * the latch's fall.
-xmi1 rst out vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmi2 rst out vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmi3 set outb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmi4 set outb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xmi1 rst out vss vss sg13_lv_nmos w=0.45u l=0.13u
+xmi2 rst out vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xmi3 set outb vss vss sg13_lv_nmos w=0.45u l=0.13u
+xmi4 set outb vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 
 * NOR SR latch, q drives the output load
-xmn1 q rst vss vss sg13_lv_nmos w=1u l=0.13u
+* The pull-up stack and the qb pull-down are sized for ss_cold, where the SR
+* latch took 0.2 ns from the sense latch's fall to Q at half the sizes.
+xmn1 q rst vss vss sg13_lv_nmos w=1.6u l=0.13u
 xmn2 q qb vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmp1 q1 rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xmp2 q qb q1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xmn3 qb set vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmp1 q1 rst vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmp2 q qb q1 vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmn3 qb set vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmn4 qb q vss vss sg13_lv_nmos w=0.4u l=0.13u
 xmp3 qb1 set vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmp4 qb q qb1 vdd sg13_lv_pmos w=1u l=0.13u

@@ -37,11 +37,12 @@ xmn2 x n2 vss vss sg13_lv_nmos w=0.3u l=4u
 xcx x vdd cap_cmim w=8u l=8u
 
 * bias line driver
-* The diode holds the bias line at low impedance, because every SAE edge
-* takes the tail gate's charge from it. A high-impedance line ratcheted down
-* by 20 mV a read in low-power mode.
-xm5 bias x vdd vdd sg13_lv_pmos w=1u l=0.5u
-xmd bias bias vss vss sg13_lv_nmos w=0.3u l=1u
+* The diode holds the bias line at low impedance against the four enable
+* edges of a read. At about 37 uA at tt its pole clears the loop's crossover
+* with the 0.5 pF reservoir on the line (53 deg or more over the corners),
+* where a third of the current left 36 deg at ff_hot.
+xm5 bias x vdd vdd sg13_lv_pmos w=3u l=0.5u
+xmd bias bias vss vss sg13_lv_nmos w=0.9u l=1u
 
 * start-up, pulls x down until I2 reaches about 0.3 uA
 * With no current the error copies are both zero, so the zero state would
