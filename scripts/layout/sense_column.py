@@ -12,7 +12,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
-LEAVES = ["sense_column", "precharge", "column_mux", "write_driver", "sense_amp", "tail_bias", "output_latch"]
+LEAVES = ["sense_column", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch"]
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # layers
@@ -40,36 +40,34 @@ PAIR_LINES = [{"a:c": 1.8, "b:c": 2.4, "a:e": 0.0, "a:b": -1.9, "b:b": -3.1},
 PAIR_EXITS = {"a:c": (1, 1.5), "b:c": (1, 2.1), "a:e": (1, 2.7), "a:b": (4, -1.5), "b:b": (4, -2.1)}
 
 # Stages along the column, each a list of sections that share both rows. A
-# section is a block, or the part of a block from the named device on. The
-# latch tail copy follows the latch, so that nr and nt stay short.
+# section is a block, or the part of a block from the named device on.
 STAGES = [["xmux"],
           ["pair", "xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xwrite"],
           ["xsense_xrla"],
-          ["xsense_xmt", "xsense_xmi1"],
+          ["xsense_xmen", "xsense_xmi1"],
           ["xsense_xmd1"],
-          ["xsense_xml0", "xsense_xmpr"],
-          ["xout", "xout_xmn1"],
-          ["xbias", "xbias_xrp", "xbias_xmoff", "xbias_xmp1", "xbias_xmsc"]]
-BLOCKS = ["xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xmux", "xwrite", "xsense", "xout", "xbias"]
-MARKERS = {"xsense_xrla", "xsense_xmt", "xsense_xmi1", "xsense_xmd1", "xsense_xmpr", "xsense_xml0", "xout_xmn1",
-           "xbias_xrp", "xbias_xmp1", "xbias_xmsc", "xbias_xmoff"}
+          ["xsense_xml0"],
+          ["xout", "xout_xmn1"]]
+BLOCKS = ["xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xmux", "xwrite", "xsense", "xout"]
+MARKERS = {"xsense_xrla", "xsense_xmen", "xsense_xmi1", "xsense_xmd1", "xsense_xml0", "xout_xmn1"}
 
 # Matched devices in the order drawn, a finger at a time; a leading ~ mirrors
-# the tile, so that each group is mirror-symmetric about its centre. The latch
-# clock has one finger, so it stands alone at the centre of the latch group.
+# the tile, so that each group is mirror-symmetric about its centre. The two
+# fingers of the latch's clocked tail take the centre of the latch group.
 MATCHED = [["xsense_xrsa", "xsense_xrla", "~xsense_xrlb", "~xsense_xrsb"],
            ["xsense_xmsa", "xsense_xmsa", "~xsense_xmsb", "~xsense_xmsb"],
-           ["xsense_xml3", "xsense_xml1", "xsense_xml2", "xsense_xml0", "~xsense_xml2", "~xsense_xml1", "~xsense_xml4"],
+           ["xsense_xml3", "xsense_xml1", "xsense_xml2", "xsense_xml0", "~xsense_xml0", "~xsense_xml2", "~xsense_xml1",
+            "~xsense_xml4"],
            ["xsense_xmr3", "xsense_xmr1", "xsense_xml5", "~xsense_xml6", "~xsense_xmr2", "~xsense_xmr4"]]
 
-# Nets on the tracks nearest the lower row, in this order: the tail gate
+# Nets on the tracks nearest the lower row, in this order: the tail bias
 # first, then each differential pair between neighbours that are alike or
 # static, so that both sides of a pair couple alike. An empty name keeps a
 # track free along the whole channel. The data lines have a supply track
 # between them, because a full-swing read on one dragged the other 0.34 V
 # down through 21 fF, below the pair's input range (doc/failures.md).
-TRACK_GROUPS = [["xsense_tg", "", "dl", "vss", "dlb", "", "vdd", "xsense_pa", "outb", "xsense_clk", "out", "xsense_pb",
-                 "speed", "xsense_ca", "xsense_cb", "stby", "", "pre_b", ""]]
+TRACK_GROUPS = [["bias", "", "dl", "vss", "dlb", "", "vdd", "xsense_pa", "outb", "xsense_clk", "out", "xsense_pb",
+                 "speed", "xsense_ca", "xsense_cb", "", "pre_b", ""]]
 
 
 def rect(cell, layer, x0, y0, x1, y1, datatype=0):
