@@ -40,16 +40,20 @@ PAIR_LINES = [{"a:c": 1.8, "b:c": 2.4, "a:e": 0.0, "a:b": -1.9, "b:b": -3.1},
 PAIR_EXITS = {"a:c": (1, 1.5), "b:c": (1, 2.1), "a:e": (1, 2.7), "a:b": (4, -1.5), "b:b": (4, -2.1)}
 
 # Stages along the column, each a list of sections that share both rows. A
-# section is a block, or the part of a block from the named device on.
+# section is a block, or the part of a block from the named device on. The
+# tail enable gates follow the latch, so that out and outb stay short and en
+# takes the long run back to the tail (out and outb 20 fF each against 31 fF
+# with the gates beside the tail).
 STAGES = [["xmux"],
           ["pair", "xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xwrite"],
           ["xsense_xrla"],
-          ["xsense_xmen", "xsense_xmi1"],
+          ["xsense_xmen", "xsense_xmk", "xsense_xmi1"],
           ["xsense_xmd1"],
-          ["xsense_xml0"],
+          ["xsense_xml0", "xsense_xmn1"],
           ["xout", "xout_xmn1"]]
 BLOCKS = ["xpre0", "xpre1", "xpre2", "xpre3", "xpredl", "xmux", "xwrite", "xsense", "xout"]
-MARKERS = {"xsense_xrla", "xsense_xmen", "xsense_xmi1", "xsense_xmd1", "xsense_xml0", "xout_xmn1"}
+MARKERS = {"xsense_xrla", "xsense_xmen", "xsense_xmn1", "xsense_xmk", "xsense_xmi1", "xsense_xmd1", "xsense_xml0",
+           "xout_xmn1"}
 
 # Matched devices in the order drawn, a finger at a time; a leading ~ mirrors
 # the tile, so that each group is mirror-symmetric about its centre. The two
@@ -65,9 +69,11 @@ MATCHED = [["xsense_xrsa", "xsense_xrla", "~xsense_xrlb", "~xsense_xrsb"],
 # static, so that both sides of a pair couple alike. An empty name keeps a
 # track free along the whole channel. The data lines have a supply track
 # between them, because a full-swing read on one dragged the other 0.34 V
-# down through 21 fF, below the pair's input range (doc/failures.md).
+# down through 21 fF, below the pair's input range (doc/failures.md). SAE
+# takes the outermost track, because packed beyond the collectors' free track
+# it coupled 3.3 fF into cb and nothing into ca.
 TRACK_GROUPS = [["bias", "", "dl", "vss", "dlb", "", "vdd", "xsense_pa", "outb", "xsense_clk", "out", "xsense_pb",
-                 "speed", "xsense_ca", "xsense_cb", "", "pre_b", ""]]
+                 "speed", "xsense_ca", "xsense_cb", "", "pre_b", "", "sae"]]
 
 
 def rect(cell, layer, x0, y0, x1, y1, datatype=0):
