@@ -93,13 +93,16 @@ xcd cd vss cap_cmim w=3.4u l=3.4u
 * latch clock driver
 xmd3 clk_b rd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmd4 clk_b rd vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xmd5 clk clk_b vss vss sg13_lv_nmos w=1u l=0.13u
-xmd6 clk clk_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmd5 clk clk_b vss vss sg13_lv_nmos w=2u l=0.13u
+xmd6 clk clk_b vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * StrongARM latch, gates on the collectors, clocked tail
 * The input pair's gates load the collectors, so it is kept at 3/0.2 um, where
 * its offset still divides by the pair's gain of about 7. The cross-coupled
-* pair at L 0.2 um regenerates in some 60 ps at tt.
+* pair at L 0.2 um regenerates in some 60 ps at tt. The inner resets and a
+* sharp clock edge matter more: at 0.6 um and half the driver the resets'
+* threshold mismatch skewed the start of the two sides' discharge, for a
+* low-power sigma near 3 mV at ff_hot.
 xml0 ns clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xml1 pa cb ns vss sg13_lv_nmos w=3u l=0.2u ng=2
 xml2 pb ca ns vss sg13_lv_nmos w=3u l=0.2u ng=2
@@ -109,7 +112,7 @@ xml5 outb out vdd vdd sg13_lv_pmos w=2u l=0.2u
 xml6 out outb vdd vdd sg13_lv_pmos w=2u l=0.2u
 xmr1 outb clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u
 xmr2 out clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u
-xmr3 pa clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u
-xmr4 pb clk vdd vdd sg13_lv_pmos w=0.6u l=0.26u
+xmr3 pa clk vdd vdd sg13_lv_pmos w=1.5u l=0.26u
+xmr4 pb clk vdd vdd sg13_lv_pmos w=1.5u l=0.26u
 
 .ends sense_amp

@@ -281,3 +281,19 @@ With the routed controller, idd_lp at tt read bit 3 wrong in cycle 4 and let it 
 ## Model bench times the synthesised controller
 
 The model bench was written before the routed controller entered the macro, and its controller block run still includes build/ctrl/kudsa13_ctrl.sp, the synthesised netlist without the flow's repair buffers and wiring, while its transistor read includes the routed one. At tt the routed controller lands the word line 12 ps and SAE 29 ps later in march_fast (`signoff sim`), so the model's t_wl and t_sae are that much early. The access error stays within 3.8 to 5.7 % at every corner (CI run of commit 874eddd). Not fixed yet: the block run should take the controller netlist that benches/macro_dut.inc includes (`model_controller_netlist` in signoff/pending).
+
+## Idle emitter floats up once the keeper goes
+
+The rebuilt sense path first had no emitter keeper, since the tail switch now sets the tail's start. Between reads the pair then charges its common emitter towards the bases, and after a long idle or from the operating point the emitter sat at 1.04 V at ss_cold against a working level near 0.25 V. The tail took some 0.4 ns to pull it down, the latch fired with the collectors still equal, and the first read of column_sae_q at ss_cold came out inverted (schematic, `signoff sim`, the column with the tail switch, before commit 5dcca10 was completed). The keeper went back in at 0.15/2 um, about 1 uA, and holds the idle emitter 50 mV above its working level at ss_cold and 90 mV at tt, which the tail discharges within about 70 ps of its enable. Holding it within 20 mV would take nearly half the tail current between reads.
+
+## Sense latch fired before the pair's gain
+
+With the latch clock at SAE through two inverters and the bypass, the latch fired about 0.2 ns after SAE at tt, when the collectors carried 53 mV for a 40 mV input, a gain near 1.3 against the 7 at which the pair settles. The offset bench at tt gave up to 14 mV in fast mode over eight samples, with a sigma near 4.5 mV (schematic, `signoff sim offset --samples 8` on a copy of the sense amplifier). Four more inverters in the fast-mode path fire the latch 0.33 ns after SAE at tt and 0.55 ns at ss_cold, and the same run gave a fast-mode sigma near 2.3 mV and 1.5 mV in low-power mode. The cost is about 90 ps of SAE to Q at tt.
+
+## Tail enable held on after the decision
+
+With SAE at the top of the NAND's stack and weak pull-ups (0.15/0.5 um) meant to set a low trip point, the enable stayed high for more than 1 ns after the latch decided: the pull-up had to charge both inner nodes of the stack through the devices still on. SAE now sits at the foot of the stack, so a falling output cuts the inner nodes off, and the pull-ups are 0.3/0.13 um. The enable then falls about 0.2 ns after the decision at tt.
+
+## Bias loop margin with the line reservoir
+
+One bias for four columns puts four tails' drain steps on one line, so the line got a 0.5 pF gate capacitor. With the old diode driver (1/0.5 and 0.3/1 um, about 12 uA) the loop kept 36.5 deg of phase margin at ff_hot and the start-up took 119.5 ns at sf_hot (schematic, `signoff sim bias_loop bias_startup`, every corner), against 45 deg and 100 ns. At three times the driver's width and current (3/0.5 and 0.9/1 um, about 37 uA) the worst corners gave 53.8 deg at ff_hot and 89.5 ns at ss_cold. A 0.3 pF reservoir at twice the current gave 53.0 deg and 86.5 ns. The bias draws 56 uA at tt in fast mode and 23 uA in low-power mode for all four columns.
