@@ -297,3 +297,27 @@ With SAE at the top of the NAND's stack and weak pull-ups (0.15/0.5 um) meant to
 ## Bias loop margin with the line reservoir
 
 One bias for four columns puts four tails' drain steps on one line, so the line got a 0.5 pF gate capacitor. With the old diode driver (1/0.5 and 0.3/1 um, about 12 uA) the loop kept 36.5 deg of phase margin at ff_hot and the start-up took 119.5 ns at sf_hot (schematic, `signoff sim bias_loop bias_startup`, every corner), against 45 deg and 100 ns. At three times the driver's width and current (3/0.5 and 0.9/1 um, about 37 uA) the worst corners gave 53.8 deg at ff_hot and 89.5 ns at ss_cold. A 0.3 pF reservoir at twice the current gave 53.0 deg and 86.5 ns. The bias draws 56 uA at tt in fast mode and 23 uA in low-power mode for all four columns.
+
+## SAE to Q over its schematic budget
+
+The budget is 0.5 ns at tt and 0.8 ns at ss_cold on the schematic. With the tail switch, the six-inverter latch clock and the clocked latch tail, column_sae_q gave 0.558 ns at tt and 0.897 ns at ss_cold (schematic, `signoff sim signoff/sense_column.toml column_sae_q --schematic` on copies of the sense amplifier). At ss_cold the enable followed SAE by 140 ps, the emitter settled 110 ps later, the latch clock came 0.55 ns after SAE, the sense latch took 0.15 ns and the SR latch 0.25 ns from the falling output to Q.
+
+| Attempt | Change | SAE to Q, tt / ss_cold |
+|---|---|---|
+| 1 | Enable inverter 4 um pull-up, NAND devices 1.5 um | 0.564 / 0.905 ns, no gain, since the latch clock and not the tail sets the decision |
+| 2 | Emitter keeper at L 1 um, twice the current | 0.562 / 0.902 ns |
+| 3 | Output latch: pull-up stack 5 um, q pull-down 1.6 um, qb pull-down 1.2 um, input inverters 2.4/0.45 um | 0.536 / 0.860 ns. Adopted. |
+
+With the larger inner resets and clock driver of the next entry the column gives 0.586 ns at tt and 0.952 ns at ss_cold. The budget stays missed and is listed in `signoff/pending` with this figure.
+
+## Sense offset over its schematic budget at ff_hot
+
+The budget is 3 mV sigma in both modes. The offset bench at ff_hot gave 3.36 mV in fast mode and 2.44 mV in low-power mode over six samples (schematic, `signoff sim offset --corner ff_hot --samples 6 --schematic`), with a fast-mode mean near +3 mV. Runs with the mismatch of some devices turned off (mm_ok=0 on copies of the netlists) showed where it comes from: with every MOS of the sense amplifier and the output latch matched, six samples gave 0.9 mV fast and 0.35 mV low-power, and with only the sense latch's devices matched, 0.3 mV low-power. The pair of npn13G2 units and the loads add little at ff_hot.
+
+| Attempt | Change | Offset sigma, fast / low-power, ff_hot | SAE to Q, tt / ss_cold |
+|---|---|---|---|
+| 1 | Both halves of the SR latch alike, so rst and set carry equal loads | 3.55 / 3.01 mV, fast-mode mean +1.2 mV | 0.603 / 0.979 ns. Not adopted. |
+| 2 | Latch input pair 4/0.3 um or 5/0.35 um, cross-coupled pair 2/0.26 or 2.5/0.35 um | 3.4 / 3.0 mV, no change | 0.623 / 0.995 ns. Not adopted. |
+| 3 | Inner resets 1.5/0.26 um and the clock driver twice as wide; at 3 um, with the outer resets too, 0.651 / 1.042 ns | 2.8 / 2.1 mV, fast-mode mean +3.0 mV | 0.586 / 0.952 ns. Adopted. |
+
+The fast-mode mean follows the output latch's unequal loads on out and outb (attempt 1). It is not budgeted and stands as found.
