@@ -49,6 +49,10 @@ xprebuf pre_b pre_in vdd 0 sg13g2_buf_1
 vsae sae_in 0 pulse(0 {vdd} {first+2n} 50p 50p 2n {period})
 xsaebuf sae sae_in vdd 0 sg13g2_buf_1
 
+* breakpoints across each latch decision, repeated with SAE
+.param fast=1 sae_first={first+2n}
+.include benches/stim/column_breaks.inc
+
 * column
 xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed stby q vdd 0 sense_column
 

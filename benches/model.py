@@ -340,6 +340,16 @@ def column_reads(simulator, vdd, speed):
         pairs = " ".join(f"{time:.4f}n {'{vdd}' if level else '0'}" for time, level in points)
         lines.append(f"v{name} {name}_in 0 pwl({pairs})")
     lines += ["xprebuf pre_b pre_in vdd 0 sg13g2_buf_1", "xsaebuf sae sae_in vdd 0 sg13g2_buf_1"]
+
+    # Break the solver's step across each latch decision
+    window = march.window_corners(*march.SAE_BREAK_WINDOWS_NS[speed])
+    corners = [(0.0, 0)]
+    for index in range(len(SPLITS_MV)):
+        rise = first + index * period + 1.0
+        corners += [(rise + time, level) for time, level in window]
+    pairs = march.break_pairs(corners)
+    lines.append("vbreak latch_breaks 0 pwl(")
+    lines += ["+ " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)] + ["+ )"]
     lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low sae speed low q vdd 0 "
                  "sense_column")
     lines += ["xload qff qffn 0 q vdd vdd 0 sg13g2_dfrbp_1", "cq q 0 10f", ".ic v(q)=0"]

@@ -10,6 +10,7 @@ Sense offset by input ramp, whole sense column
 .param fast=1 period=10n high=4.2n first=2n
 .param vstart=-16m vstop=16m cycles=17
 .param tlast={first+(cycles-1)*period}
+.param sae_first={first}
 
 * supply and static pins, 1 kOhm source resistance
 vdd vdd 0 {vdd}
@@ -52,6 +53,9 @@ cblb0 blb0 0 40f
 * sense enable through a kit buffer
 vsae sae_in 0 pulse(0 {vdd} {first} 50p 50p {high} {period})
 xsaebuf sae sae_in vdd 0 sg13g2_buf_1
+
+* breakpoints across each latch decision, repeated with SAE
+.include benches/stim/column_breaks.inc
 
 * column
 xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed stby q vdd 0 sense_column
@@ -118,7 +122,7 @@ while mode < 2
     set mid = "$&mid"
     alter vdlx dc=$&half
     alter vdlmx dc=$&nhalf
-    tran 10p $sample 0 0.5n
+    tran 0.5n $sample 0 0.5n
     let split = v(xdut.out)-v(xdut.outb)
     let decision = 0
     meas tran decision find split at=$sample
@@ -159,7 +163,7 @@ while mode < 2
     alterparam cycles=13
     reset
     let tramp = 2e-9+13*$per
-    tran 10p $&tramp 0 0.5n
+    tran 0.5n $&tramp 0 0.5n
     rusage time >> cpu.txt
     let tsecond = 2*$per + 1.7e-9
     let tend = 13*$per + 1.7e-9
