@@ -288,8 +288,9 @@ class Bench:
             cell = "sg13g2_buf_4" if pin == "clk" else "sg13g2_buf_1"
             lines.append(f"xbuf_{pin} {pin} {pin}_src vdrive 0 {cell}")
 
-        # Dangling source whose corners are solver breakpoints, so the step
-        # stays at 20 ps or less across each latch decision and is free elsewhere.
+        # Add a dangling source whose corners are solver breakpoints. The step
+        # then stays at or under 20 ps across each latch decision and is free
+        # elsewhere, without a step cap on the whole run.
         breaks = self.breakpoints()
         if len(breaks) > 1:
             lines.append("* breakpoints across each read's latch decision")
@@ -341,6 +342,7 @@ def cell_ends():
         redirect = ">" if index == 0 else ">>"
         lines.append(f"print {' '.join(names[index:index + 16])} {redirect} cells.txt")
     return "\n".join(lines) + "\n"
+
 
 def column_breaks():
     """Breakpoint sources for the column benches, one for each mode, repeating every SAE period."""
