@@ -52,6 +52,10 @@ xsaebuf sae sae_in vdd 0 sg13g2_buf_1
 * shared tail bias, here for one column
 xbias speed stby bias vdd 0 tail_bias
 
+* breakpoints across each latch decision, repeated with SAE
+.param fast=1 sae_first={first+2n}
+.include benches/stim/column_breaks.inc
+
 * column
 xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed bias q vdd 0 sense_column
 

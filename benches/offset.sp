@@ -10,6 +10,7 @@ Sense offset by input ramp, whole sense column
 .param fast=1 period=10n high=4.2n first=2n
 .param vstart=-16m vstop=16m cycles=17
 .param tlast={first+(cycles-1)*period}
+.param sae_first={first}
 
 * supply and static pins, 1 kOhm source resistance
 vdd vdd 0 {vdd}
@@ -55,6 +56,9 @@ xsaebuf sae sae_in vdd 0 sg13g2_buf_1
 
 * shared tail bias, here for one column
 xbias speed stby bias vdd 0 tail_bias
+
+* breakpoints across each latch decision, repeated with SAE
+.include benches/stim/column_breaks.inc
 
 * column
 xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed bias q vdd 0 sense_column
@@ -121,7 +125,7 @@ while mode < 2
     set mid = "$&mid"
     alter vdlx dc=$&half
     alter vdlmx dc=$&nhalf
-    tran 10p $sample 0 0.5n
+    tran 0.5n $sample 0 0.5n
     let split = v(xdut.out)-v(xdut.outb)
     let decision = 0
     meas tran decision find split at=$sample
@@ -162,7 +166,7 @@ while mode < 2
     alterparam cycles=13
     reset
     let tramp = 2e-9+13*$per
-    tran 10p $&tramp 0 0.5n
+    tran 0.5n $&tramp 0 0.5n
     rusage time >> cpu.txt
     let tsecond = 2*$per + 1.7e-9
     let tend = 13*$per + 1.7e-9
