@@ -12,7 +12,7 @@ vdd vdd 0 {vs}
 xarray abl0 ablb0 abl1 ablb1 abl2 ablb2 abl3 ablb3 abl4 ablb4 abl5 ablb5 abl6
 + ablb6 abl7 ablb7 abl8 ablb8 abl9 ablb9 abl10 ablb10 abl11 ablb11 abl12
 + ablb12 abl13 ablb13 abl14 ablb14 abl15 ablb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6
-+ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_array 0 array
++ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_array 0 0 array
 
 * bit-line current probes
 vprobe_bl0 bl0 abl0 0

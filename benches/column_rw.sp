@@ -11,7 +11,7 @@ vdd vdd 0 {vs}
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14
 + bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
-+ wl15 vdd 0 array
++ wl15 vdd 0 0 array
 
 * row decoder
 xdec row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
@@ -52,7 +52,7 @@ cwire_dlb dlb 0 5f
 
 * read-current reference cell, storing 0 with its lines at VDD
 vref_bl vdd ref_bl 0
-xref ref_bl vdd vdd vdd 0 bitcell
+xref ref_bl vdd vdd vdd 0 0 bitcell
 .ic v(xref.q)=0 v(xref.qb)={vs}
 
 * Controls, 1 kOhm source resistance and 50 ps edges. Cycles start

@@ -167,7 +167,7 @@ def cell_current(simulator, vdd):
     lines += ["vdd vdd 0 {vdd}", "vwl wl 0 {vdd}"]
     saves, vectors = [], []
     for index in range(CELL_COUNT):
-        lines += [f"vbl{index} vdd bl{index} 0", f"xcell{index} bl{index} vdd wl vdd 0 bitcell",
+        lines += [f"vbl{index} vdd bl{index} 0", f"xcell{index} bl{index} vdd wl vdd 0 0 bitcell",
                   f".ic v(xcell{index}.q)=0 v(xcell{index}.qb)={{vdd}}"]
         saves += [f"i(vbl{index})", f"v(xcell{index}.q)"]
         vectors += [f"icell{index}", f"qcell{index}"]
@@ -197,7 +197,7 @@ def line_capacitance(simulator, vdd):
               "vpre pre_b 0 pwl(0 0 1n 0 1.05n {vdd})",
               f"iread bl0 0 pwl(0 0 1.5n 0 1.55n {LINE_CURRENT_UA}u)"]
     ports = array_ports(lambda k: (f"bl{k}", f"blb{k}") if k < 4 else ("vdd", "vdd"), lambda row: "low")
-    lines.append(f"xarray {ports} vdd 0 array_slice")
+    lines.append(f"xarray {ports} vdd 0 0 array_slice")
     lines.append("xcol bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b high low low low low low low high low q vdd 0 "
                  "sense_column")
     lines += cell_presets("xarray.", [0]) + [".ic v(q)=0"]
@@ -285,7 +285,7 @@ def controller_timing(simulator, vdd, speed, loads):
     lines.append("xctrl clk rst_n ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 speed stby " + outputs + " vdd 0 kudsa13_ctrl")
     lines.append("xdecoder row0 row1 row2 row3 wlen " + " ".join(f"wl{k}" for k in range(16)) + " vdd 0 row_decoder")
     ports = array_ports(lambda k: ("vdd", "vdd"), lambda k: f"wl{k}")
-    lines.append(f"xarray {ports} vdd 0 array_slice")
+    lines.append(f"xarray {ports} vdd 0 0 array_slice")
 
     # Load each output with the pins of four columns. The top level's own wire
     # estimates are left to the transistor read, which model_agreement compares.

@@ -15,6 +15,7 @@ vprobe_ctrl vdd vdd_ctrl 0
 vprobe_decoder vdd vdd_decoder 0
 vprobe_array vdd vdd_array 0
 vprobe_columns vdd vdd_columns 0
+vprobe_footer vdd vdd_footer 0
 
 * bit-line probes, so the array owns the leakage of its access devices
 vprobe_bl0 bl0 bl0_cells 0
@@ -59,7 +60,13 @@ xdecoder row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 w
 xarray bl0_cells blb0_cells bl1_cells blb1_cells bl2_cells blb2_cells bl3_cells blb3_cells bl4_cells blb4_cells bl5_cells blb5_cells
 + bl6_cells blb6_cells bl7_cells blb7_cells bl8_cells blb8_cells bl9_cells blb9_cells bl10_cells blb10_cells bl11_cells blb11_cells
 + bl12_cells blb12_cells bl13_cells blb13_cells bl14_cells blb14_cells bl15_cells blb15_cells
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_array vss array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_array vvss vss array
+
+* array footer
+xfooter_p footer_on stby vdd_footer vdd_footer sg13_lv_pmos w=0.5u l=0.2u
+xfooter_n footer_on stby vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfooter vvss footer_on vss vss sg13_lv_nmos w=40u l=0.13u ng=10
+xclamp vvss vvss vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * four sense columns
 xcol0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b col0 col1 col2 col3 din0 wden sae speed stby q0 vdd_columns vss sense_column
@@ -107,7 +114,7 @@ cq3 q3 0 10f
 set num_threads=1
 .include benches/stim/cells.saves
 save i(vdd) i(v.xdut.vprobe_ctrl) i(v.xdut.vprobe_decoder)
-save i(v.xdut.vprobe_array) i(v.xdut.vprobe_columns)
+save i(v.xdut.vprobe_array) i(v.xdut.vprobe_columns) i(v.xdut.vprobe_footer) v(xdut.vvss)
 foreach line bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
   save i(v.xdut.vprobe_{$line})
 end
@@ -142,19 +149,25 @@ meas tran idecoder avg i(v.xdut.vprobe_decoder) from=200n to=300n
 meas tran iarray_avg avg iarray from=200n to=300n
 meas tran icolumns_avg avg icolumns from=200n to=300n
 meas tran ilines_avg avg ilines from=200n to=300n
+meas tran ifooter avg i(v.xdut.vprobe_footer) from=200n to=300n
+meas tran vsource avg v(xdut.vvss) from=200n to=300n
 let istby_ctrl_ua = ictrl * 1e6
 let istby_decoder_ua = idecoder * 1e6
 let istby_array_ua = iarray_avg * 1e6
 let istby_bitlines_ua = ilines_avg * 1e6
 let istby_columns_ua = icolumns_avg * 1e6
+let istby_footer_ua = ifooter * 1e6
+let array_source_v = vsource
 print istby_ctrl_ua
 print istby_decoder_ua
 print istby_array_ua
 print istby_bitlines_ua
 print istby_columns_ua
+print istby_footer_ua
+print array_source_v
 
 * check that the shares add up to the total
-let istby_shares_ua = istby_ctrl_ua + istby_decoder_ua + istby_array_ua + istby_columns_ua
+let istby_shares_ua = istby_ctrl_ua + istby_decoder_ua + istby_array_ua + istby_columns_ua + istby_footer_ua
 let istby_shares_pct = 100 * (istby_shares_ua - istby_ua) / istby_ua
 print istby_shares_ua
 print istby_shares_pct
@@ -162,6 +175,9 @@ if abs(istby_shares_pct) > 2
   echo "standby: error, the block shares miss the total by more than 2 %"
 end
 .include benches/stim/cells.ends
+
+* add the raised source, on which the low cell nodes sit
+print array_source_v >> cells.txt
 .endc
 
 .end

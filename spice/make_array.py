@@ -9,6 +9,7 @@ COLUMNS = 16
 # Wire estimates: 2.5 um x 3 um cell pitch, 0.2 fF/um
 BIT_LINE_UM = 40.0
 WORD_LINE_UM = 48.0
+SOURCE_RAIL_UM = ROWS * WORD_LINE_UM + BIT_LINE_UM
 WIRE_FF_PER_UM = 0.2
 
 OUTPUT = Path(__file__).resolve().parent / "array.sp"
@@ -38,27 +39,34 @@ def netlist():
         "* Do not edit by hand: change the script and rerun it.",
         "",
     ]
-    lines += wrap([".subckt", "array"] + bit_lines + word_lines + ["vdd", "vss"])
+    lines += wrap([".subckt", "array"] + bit_lines + word_lines + ["vdd", "vss", "vsub"])
     lines.append("")
 
     lines.append(
         f"* bit-line wire, estimate: {BIT_LINE_UM:g} um at {WIRE_FF_PER_UM:g} fF/um"
     )
     for name in bit_lines:
-        lines.append(f"c{name} {name} vss {bit_line_ff:g}f")
+        lines.append(f"c{name} {name} vsub {bit_line_ff:g}f")
     lines.append("")
 
     lines.append(
         f"* word-line wire, estimate: {WORD_LINE_UM:g} um at {WIRE_FF_PER_UM:g} fF/um"
     )
     for name in word_lines:
-        lines.append(f"c{name} {name} vss {word_line_ff:g}f")
+        lines.append(f"c{name} {name} vsub {word_line_ff:g}f")
+    lines.append("")
+
+    # cell source rail, raised by the footer in standby
+    lines.append(
+        f"* source rail wire, estimate: {SOURCE_RAIL_UM:g} um at {WIRE_FF_PER_UM:g} fF/um"
+    )
+    lines.append(f"cvss vss vsub {SOURCE_RAIL_UM * WIRE_FF_PER_UM:g}f")
     lines.append("")
 
     lines.append("* cells")
     for r in range(ROWS):
         for c in range(COLUMNS):
-            lines.append(f"xr{r}c{c} bl{c} blb{c} wl{r} vdd vss bitcell")
+            lines.append(f"xr{r}c{c} bl{c} blb{c} wl{r} vdd vss vsub bitcell")
     lines.append("")
 
     lines.append(".ends")

@@ -93,6 +93,15 @@ def test_march_cell_in_the_middle_fails(capsys):
     assert "bit_errors" not in found
 
 
+def test_march_run_short_of_its_pause_fails(tmp_path, capsys):
+    pattern = tmp_path / "paused.pattern"
+    pattern.write_text((CASES / "march_good.pattern").read_text() + "set pause 1e-06\n")
+    code = run("march", "--pattern", pattern, "--waves", CASES / "march_good.waves",
+               "--cells", CASES / "cells_good.cells")
+    assert code == 1
+    assert "bit_errors" not in figures(capsys)
+
+
 def test_march_counts_a_wrong_cell(tmp_path, capsys):
     pattern = tmp_path / "wrong.pattern"
     pattern.write_text((CASES / "march_good.pattern").read_text().replace("cell 0 0 1", "cell 0 0 0"))
@@ -241,6 +250,34 @@ def test_offset_sign_follows_the_flip(tmp_path, capsys):
 def test_cells_in_the_middle_fail():
     assert run("cells", CASES / "cells_middle.cells") == 1
     assert run("cells", CASES / "cells_good.cells") == 0
+
+
+def raised_cells(tmp_path, source, printed):
+    """cells_good with every low node on a raised source."""
+    lines = []
+    for line in (CASES / "cells_good.cells").read_text().splitlines():
+        name, _, value = line.partition("=")
+        level = float(value)
+        lines.append(f"{name.strip()} = {source if level < VDD / 2 else level:.6e}")
+    if printed is not None:
+        lines.append(f"array_source_v = {printed:.6e}")
+    path = tmp_path / "raised.cells"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_cells_on_a_raised_source(tmp_path):
+    assert run("cells", raised_cells(tmp_path, 0.3, 0.3)) == 0
+    assert run("cells", raised_cells(tmp_path, 0.3, None)) == 1
+    assert run("cells", raised_cells(tmp_path, 0.3, 0.0)) == 1
+
+
+def test_cells_between_a_raised_source_and_vdd_fail(tmp_path):
+    assert run("cells", raised_cells(tmp_path, 0.75, 0.3)) == 1
+
+
+def test_source_above_half_vdd_fails(tmp_path):
+    assert run("cells", raised_cells(tmp_path, 0.7, 0.7)) == 1
 
 
 def test_no_supply_fails(monkeypatch):

@@ -13,6 +13,7 @@ HOLD_LIMIT_NS = 0.2
 EDGE_NS = 0.05
 SPEED_CHANGE_NS = 1.0
 BIAS_SETTLE_NS = 119.0
+RETENTION_NS = 1000.0
 INPUTS = ["rst_n", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["speed", "stby"]
 
 
@@ -112,6 +113,26 @@ def mode_cycles(seed=SEED):
     return cycles, changes
 
 
+def retention_words(seed=SEED):
+    """Sixteen different words, with both values of every bit in each select group."""
+    generator = random.Random(seed)
+    values = list(range(1 << BITS))
+    for attempt in range(1000):
+        generator.shuffle(values)
+        groups = [values[select::4] for select in range(4)]
+        if all(len({value >> bit & 1 for value in group}) == 2 for group in groups for bit in range(BITS)):
+            return list(values)
+    raise RuntimeError("no retention words found")
+
+
+def retention_cycles():
+    """Write 16 words, one idle cycle for the standby entry, read them back."""
+    words = retention_words()
+    writes = [("W", address_of(row, row % 4), words[row]) for row in range(ROWS)]
+    reads = [("R", address_of(row, row % 4), words[row]) for row in range(ROWS)]
+    return writes + [("N", 0, 0)] + reads, ROWS
+
+
 def expected(cycles, start, seed=SEED):
     """Expected Q after each read, and every cell's contents at the end."""
     cells = preset_cells(seed)
@@ -134,8 +155,10 @@ def expected(cycles, start, seed=SEED):
 
 class Bench:
     def __init__(self, name, period_ns, speed, cycles, start_q=0, stby=0, stop_clock=False, tail_ns=0.0,
-                 changes=(), window=False):
+                 changes=(), window=False, standby=None, high_only=False):
         self.name = name
+        self.standby = standby
+        self.high_only = high_only
         self.changes = changes
         self.window = window
         self.period = period_ns
@@ -149,10 +172,25 @@ class Bench:
         if speed == 0 and not stop_clock:
             self.first_edge = max(self.first_edge, SPEED_CHANGE_NS + BIAS_SETTLE_NS)
 
+    def pause(self):
+        """Stopped-clock time added before the cycle after the standby's idle cycle."""
+        if self.standby is None:
+            return 0.0
+        index, length = self.standby
+        release = self.first_edge + (index + 0.5) * self.period + length
+        return release + BIAS_SETTLE_NS - (self.first_edge + (index + 1) * self.period)
+
+    def edge(self, index):
+        """Rising clock edge of a cycle, later by the pause after a standby."""
+        moment = self.first_edge + index * self.period
+        if self.standby is not None and index > self.standby[0]:
+            moment += self.pause()
+        return moment
+
     def tstop(self):
         if self.stop_clock:
             return self.tail
-        return self.first_edge + (len(self.cycles) + 0.5) * self.period + self.tail
+        return self.edge(len(self.cycles)) + 0.5 * self.period + self.tail
 
     def levels(self):
         """Each input's level in each cycle; cycle -1 is reset."""
@@ -191,8 +229,15 @@ class Bench:
         # the rules allow after the access before it.
         for index, name, level in self.changes:
             if name == pin:
-                moment = self.first_edge + (index + 0.5) * self.period
+                moment = self.edge(index) + 0.5 * self.period
                 points += [(moment, 1 - level), (moment + EDGE_NS, level)]
+
+        # Raise STBY at the falling edge of the idle cycle and drop it a
+        # standby length later, with the clock stopped low in between.
+        if pin == "stby" and self.standby is not None:
+            index, length = self.standby
+            moment = self.edge(index) + 0.5 * self.period
+            points += [(moment, 0), (moment + EDGE_NS, 1), (moment + length, 1), (moment + length + EDGE_NS, 0)]
         # Drive the opposite level from the stated hold until the stated setup
         # before each edge, so every command, address and data pin is valid
         # only for exactly the window that the datasheet asks for.
@@ -200,18 +245,18 @@ class Bench:
         if windowed:
             for index in range(1, len(levels)):
                 before, after = levels[index - 1][pin], levels[index][pin]
-                leave = self.first_edge + (index - 1) * self.period + HOLD_LIMIT_NS
-                arrive = self.first_edge + index * self.period - SETUP_LIMIT_NS
+                leave = self.edge(index - 1) + HOLD_LIMIT_NS
+                arrive = self.edge(index) - SETUP_LIMIT_NS
                 points += [(leave, before), (leave + EDGE_NS, 1 - after),
                            (arrive, 1 - after), (arrive + EDGE_NS, after)]
         for index in range(1, len(levels)):
             before, after = levels[index - 1][pin], levels[index][pin]
             if before == after or windowed:
                 continue
-            moment = self.first_edge + (index - 1) * self.period + HOLD_NS
+            moment = self.edge(index - 1) + HOLD_NS
             points += [(moment, before), (moment + EDGE_NS, after)]
         if levels and pin in ("ce", "we"):
-            moment = self.first_edge + (len(levels) - 1) * self.period + HOLD_NS
+            moment = self.edge(len(levels) - 1) + HOLD_NS
             if levels[-1][pin]:
                 points += [(moment, 1), (moment + EDGE_NS, 0)]
         return points
@@ -222,7 +267,7 @@ class Bench:
         points = [(0.0, 0)]
         edges = len(self.cycles) + 1
         for index in range(edges):
-            rise = self.first_edge + index * self.period
+            rise = self.edge(index)
             fall = rise + self.period / 2
             points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1),
                        (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
@@ -243,10 +288,14 @@ class Bench:
             cell = "sg13g2_buf_4" if pin == "clk" else "sg13g2_buf_1"
             lines.append(f"xbuf_{pin} {pin} {pin}_src vdrive 0 {cell}")
 
+        # Preset only the high node of each cell in standby, so that the
+        # operating point puts the low node on the footer's raised source.
         lines.append("* seeded cell contents")
         for (row, column), bit in sorted(cells.items()):
-            high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={high} v(xdut.xarray.xr{row}c{column}.qb)={low}")
+            levels = {"q": "{vdd}" if bit else "0", "qb": "0" if bit else "{vdd}"}
+            presets = [f"v(xdut.xarray.xr{row}c{column}.{node})={level}" for node, level in levels.items()
+                       if level != "0" or not self.high_only]
+            lines.append(".ic " + " ".join(presets))
 
         # Q alone sets each output latch, since its other node is the NOR
         # of Q and the idle set input. A port is named alike in the schematic
@@ -263,6 +312,8 @@ class Bench:
                  f"set first_edge {self.first_edge * 1e-9:.6g}",
                  f"set bits {BITS}",
                  f"set start_q {self.start_q}"]
+        if self.standby is not None:
+            lines.append(f"set pause {self.pause() * 1e-9:.6g}")
         for index, operation, address, data, expect in rows:
             lines.append(f"cycle {index} {operation} {address} {data} {expect}")
         for (row, column), bit in sorted(cells.items()):
@@ -300,15 +351,17 @@ def benches():
     start, cycles = march_cycles()
     mode = mode_cycles()
     window = window_cycles()
+    retention, idle = retention_cycles()
     return [
         Bench("march_fast", 10.0, 1, cycles, start_q=start),
         Bench("march_lp", 40.0, 0, cycles, start_q=start),
         Bench("split", 10.0, 1, read_cycles(16), start_q=0),
         Bench("idd_read", 10.0, 1, read_cycles(10), start_q=0),
         Bench("idd_lp", 40.0, 0, read_cycles(6), start_q=0),
-        Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0),
+        Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0, high_only=True),
         Bench("mode_change", 40.0, 1, mode[0], start_q=0, changes=mode[1]),
         Bench("setup_hold", 10.0, 1, window[1], start_q=window[0], window=True),
+        Bench("retention", 10.0, 1, retention, start_q=0, standby=(idle, RETENTION_NS)),
     ]
 
 

@@ -171,18 +171,31 @@ def read_pattern(path, vdd):
     return settings, cycles, cells
 
 
+def run_end(settings, cycles):
+    """End of the run from the pattern, with any stopped-clock pause."""
+    return settings["first_edge"] + (len(cycles) + 0.5) * settings["period"] + settings.get("pause", 0.0)
+
+
 # checks
 
 def check_cells(values, vdd, expected=None):
-    """Cell nodes at the end: none between 10 and 90 % of VDD, contents as expected."""
-    low, high = 0.1 * vdd, 0.9 * vdd
+    """Cell nodes at the end: none between 10 and 90 % of the cells' supply, contents as expected.
+
+    In standby the footer raises the cells' source, and a bench that prints it
+    as array_source_v has the window taken between that level and VDD.
+    """
+    source = values.get("array_source_v", 0.0)
+    if not 0 <= source < vdd / 2:
+        raise MeasureError(f"array source at {source:.3f} V, outside 0 to VDD/2")
+    span = vdd - source
+    low, high, middle = source + 0.1 * span, source + 0.9 * span, source + 0.5 * span
     errors, count = [], 0
     for name, value in sorted(values.items()):
         if not name.startswith("cell_"):
             continue
         count += 1
         if low < value < high:
-            raise MeasureError(f"cell node {name} ends at {value:.3f} V, between 10 and 90 % of VDD")
+            raise MeasureError(f"cell node {name} ends at {value:.3f} V, between 10 and 90 % of the cells' supply")
     if count == 0:
         raise MeasureError("no cell nodes in the end values")
     if expected:
@@ -190,7 +203,7 @@ def check_cells(values, vdd, expected=None):
             name = f"cell_r{row}c{column}_q"
             if name not in values:
                 raise MeasureError(f"no end value for {name}")
-            if (values[name] > vdd / 2) != bool(bit):
+            if (values[name] > middle) != bool(bit):
                 errors.append((row, column))
     return count, errors
 
@@ -354,8 +367,7 @@ def supply(arguments):
 
 def command_march(arguments):
     settings, cycles, cells = read_pattern(arguments.pattern, supply(arguments))
-    period = settings["period"]
-    tstop = settings["first_edge"] + (len(cycles) + 0.5) * period
+    tstop = run_end(settings, cycles)
     bits = int(settings["bits"])
     need = ["clk"] + [f"q{bit}" for bit in range(bits)]
     columns = read_waves(arguments.waves, need, tstop)
@@ -385,7 +397,7 @@ def command_split(arguments):
     settings, cycles, cells = read_pattern(arguments.pattern, supply(arguments))
     bits = int(settings["bits"])
     need = ["clk", "sae"] + [f"dl{bit}" for bit in range(bits)] + [f"dlb{bit}" for bit in range(bits)]
-    tstop = settings["first_edge"] + (len(cycles) + 0.5) * settings["period"]
+    tstop = run_end(settings, cycles)
     columns = read_waves(arguments.waves, need, tstop)
     if arguments.cells:
         check_cells(read_prints(arguments.cells), settings["vdd"])
@@ -418,7 +430,7 @@ def command_reads(arguments):
     """A current bench: every read returns its data, or the current is void."""
     settings, cycles, cells = read_pattern(arguments.pattern, supply(arguments))
     bits = int(settings["bits"])
-    tstop = settings["first_edge"] + (len(cycles) + 0.5) * settings["period"]
+    tstop = run_end(settings, cycles)
     columns = read_waves(arguments.waves, ["clk"] + [f"q{bit}" for bit in range(bits)], tstop)
     check_cells(read_prints(arguments.cells), settings["vdd"])
     errors, checked, access, paths, edges = march_errors(columns, settings, cycles)
