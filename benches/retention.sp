@@ -6,7 +6,7 @@ kudsa13 retention, 16 writes, 1 us of standby with the clock stopped, 16 reads
 * STBY rises at the falling edge of the idle cycle after the writes and falls
 * 1 us later, and the first read waits the bias settling time after it.
 .option klu abstol=1e-10 vntol=1e-5 itl4=100
-.tran 0.5n 1469n
+.tran 0.5n 1470n
 
 .control
 set num_threads=1

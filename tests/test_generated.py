@@ -73,3 +73,27 @@ def test_mode_changes_follow_a_read_and_precede_the_next_by_the_settling_time():
             assert index - 1 in reads
         following = min(read for read in reads if read > index)
         assert bench.first_edge + following * bench.period - moment >= 100.0
+
+
+def test_retention_words_differ_and_cover_both_values_in_every_column():
+    cycles, idle = march.retention_cycles()
+    writes = [(address, data) for operation, address, data in cycles if operation == "W"]
+    assert len(writes) == 16 and len({data for address, data in writes}) == 16
+    for column in range(march.COLUMNS):
+        bit, select = divmod(column, 4)
+        values = {data >> bit & 1 for address, data in writes if address & 3 == select}
+        assert values == {0, 1}, f"column {column} sees only {values}"
+
+
+def test_retention_standby_has_the_clock_stopped_and_the_bias_settled():
+    bench = next(bench for bench in march.benches() if bench.name == "retention")
+    index, length = bench.standby
+    stby = bench.pwl("stby")
+    rises = [time for (time, level), (after, next_level) in zip(stby, stby[1:]) if level == 0 and next_level == 1]
+    falls = [after for (time, level), (after, next_level) in zip(stby, stby[1:]) if level == 1 and next_level == 0]
+    assert len(rises) == 1 and len(falls) == 1
+    assert falls[0] - rises[0] >= length
+    assert rises[0] >= bench.edge(index) + bench.period / 2
+    clock = bench.clock()
+    assert all(level == 0 for time, level in clock if rises[0] <= time < bench.edge(index + 1) - march.EDGE_NS / 2)
+    assert bench.edge(index + 1) - falls[0] >= march.BIAS_SETTLE_NS

@@ -177,7 +177,7 @@ class Bench:
         if self.standby is None:
             return 0.0
         index, length = self.standby
-        release = self.first_edge + (index + 0.5) * self.period + length
+        release = self.first_edge + (index + 0.5) * self.period + length + EDGE_NS
         return release + BIAS_SETTLE_NS - (self.first_edge + (index + 1) * self.period)
 
     def edge(self, index):
