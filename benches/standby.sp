@@ -2,7 +2,7 @@ kudsa13 standby current, clock stopped, STBY high
 
 .include spice/array.sp
 .include spice/sense_column.sp
-.include build/ctrl/kudsa13_ctrl.sp
+.include build/ctrl/kudsa13_ctrl_routed.sp
 
 * The macro's top again, with a current probe on each block's supply. The
 * split stays out of spice/kudsa13.sp, since its extra branches sent the
