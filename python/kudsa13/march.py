@@ -238,6 +238,7 @@ class Bench:
             index, length = self.standby
             moment = self.edge(index) + 0.5 * self.period
             points += [(moment, 0), (moment + EDGE_NS, 1), (moment + length, 1), (moment + length + EDGE_NS, 0)]
+
         # Drive the opposite level from the stated hold until the stated setup
         # before each edge, so every command, address and data pin is valid
         # only for exactly the window that the datasheet asks for.
