@@ -18,12 +18,13 @@ BIAS_SETTLE_NS = 119.0
 # Latch decisions: solver breakpoints across each read, in ns after the
 # rising CLK edge in the macro benches and after SAE rises in the column
 # benches, by SPEED level. Each window must hold every corner's latch clock
-# edge and the 0.6 ns after it. The drawn column's latch clock rises latest
-# at ss_cold, 3.4 ns (fast) and 6.0 ns (low-power) after CLK in the macro
-# and 2.3 and 3.6 ns after SAE in the column alone.
-BREAK_WINDOWS_NS = {1: (0.35, 4.1), 0: (1.0, 6.7)}
-SAE_BREAK_WINDOWS_NS = {1: (0.5, 3.0), 0: (1.0, 4.4)}
-BREAK_PITCH_NS = 0.02
+# edge and the 0.6 ns after it, schematic and drawn column alike. The drawn
+# column's latch clock follows SAE by about 1.0 ns (fast) and 2.3 ns
+# (low-power) at tt and some 1.6 times that at ss_cold, and the schematic's
+# by 0.22 and 0.7 ns at ff_hot.
+BREAK_WINDOWS_NS = {1: (1.0, 3.4), 0: (1.8, 6.8)}
+SAE_BREAK_WINDOWS_NS = {1: (0.15, 2.4), 0: (0.6, 4.4)}
+BREAK_PITCH_NS = 0.04
 BREAK_STEP_MV = 1
 
 RETENTION_NS = 1000.0
@@ -336,7 +337,7 @@ class Bench:
             lines.append(f"xbuf_{pin} {pin} {pin}_src vdrive 0 {cell}")
 
         # Add a dangling source whose corners are solver breakpoints. The step
-        # then stays at or under 20 ps across each latch decision and is free
+        # then stays at or under the pitch across each latch decision and is free
         # elsewhere, without a step cap on the whole run.
         breaks = self.breakpoints()
         if len(breaks) > 1:

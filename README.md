@@ -1,6 +1,6 @@
 # kudsa13
 
-kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro in IHP SG13G2, for the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns. A 4:1 column mux puts one bit-line pair of each column group on a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves the read. The tail of each pair runs in triode, and a replica of one pair unit and of the tail sets its gate. A SPEED pin selects fast sensing for 100 MHz or low-power sensing for 25 MHz, and a STBY pin powers the bias down. Every block is transistors in ngspice, and the cycle controller is synthesised onto sg13g2_stdcell, placed and routed by the kit's stock OpenROAD flow, and simulated as the kit's cell netlists with its routed wiring. A real-number SystemVerilog model of the macro, whose parameters come from block simulations at each corner, runs March C- over all 256 bits and carries the controller's logic bench. The datasheet is doc/datasheet.md.
+kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro in IHP SG13G2, for the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns. A 4:1 column mux puts one bit-line pair of each column group on a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves the read. The tail of each pair runs in triode under an enable switch, and one replica of a pair unit and of the tail, shared by the four columns, sets its gate. A SPEED pin selects fast sensing for 100 MHz or low-power sensing for 25 MHz, and a STBY pin powers the bias down and raises the array's source so that the cells keep their data at lower leakage. Every block is transistors in ngspice, and the cycle controller is synthesised onto sg13g2_stdcell, placed and routed by the kit's stock OpenROAD flow, and simulated as the kit's cell netlists with its routed wiring. A real-number SystemVerilog model of the macro, whose parameters come from block simulations at each corner, runs March C- over all 256 bits and carries the controller's logic bench. The datasheet is doc/datasheet.md.
 
 ```
  CLK RST_N CE WE A[5:0] D[3:0] SPEED STBY
@@ -15,10 +15,11 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 +--------------------------------------------------------------+-+
 | sense column x4: precharge and equaliser (4 BL pairs, DL),   |
 | 4:1 mux, write driver and DL keeper, npn13G2 pair on DL/DLB, |
-| switched rppd loads, triode NMOS tail, replica bias, CMOS    |
-| latch on a copy of the bias current, SR latch                |
-+------------------------------+--------------------------------+
-                               Q[3:0]
+| switched rppd loads, triode NMOS tail under an enable switch,|
+| StrongARM latch with a clocked tail, SR latch                |
++------------------------------+-------------------------------+
+  tail bias, one for the four columns    Q[3:0]
+  array footer, raises the cells' source in standby
 ```
 
 ## Results
