@@ -162,9 +162,9 @@ The setup slack reads exactly 0 because the input latches are transparent when t
 
 One sense column is drawn by `scripts/layout/sense_column.py` with gdstk. It reads the column's SPICE files (spice/sense_column.sp and its leaves), so every device size comes from the schematic, and `make layout` after a size change redraws the column and writes build/gds/sense_column.gds. The kit's PCells (MOS devices, rppd, rhigh, cmim, taps and via stacks) are drawn one at a time by `scripts/layout/pcells.py` with the klayout package from PyPI, in the Python that `KLAYOUT_PYTHON` names (by default the one that runs make). The npn13G2 units are the kit's cell from sg13g2_pr.gds, because the KLayout deck accepts it.
 
-The column has two device rows around one routing channel. NMOS devices, the pair, the resistors, the MIM capacitors and the bias npn13G2 devices sit below the channel, and the PMOS devices in one NWell above it. Every terminal is led on its own strap into the channel, Metal2 from below and Metal4 from above, onto one Metal3 track for each net. The ports are labelled on their Metal3 tracks. Substrate and well ties are placed at most 12 um apart along each row. The stages along the column (mux, pair with the precharges and write driver, loads, tail, latch clock, latch, output latch, bias) are listed in `STAGES` at the top of the script, and a device that the schematic adds is drawn in its block's stage without further edits.
+The column has two device rows around one routing channel. NMOS devices, the pair, the resistors and the MIM capacitor sit below the channel, and the PMOS devices in one NWell above it. Every terminal is led on its own strap into the channel, Metal2 from below and Metal4 from above, onto one Metal3 track for each net. The ports are labelled on their Metal3 tracks. Substrate and well ties are placed at most 12 um apart along each row. The stages along the column (mux, pair with the precharges and write driver, loads, tail with its enable switch and keeper, latch clock, latch with the tail's enable gates, output latch) are listed in `STAGES` at the top of the script, and a device that the schematic adds is drawn in its block's stage without further edits.
 
-The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The tail gate, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way. The data lines have a VSS track between them and a free track outside each, and the pair's two base lines are 1.2 um apart, so the two lines share 6.8 fF instead of 21 fF. With 21 fF a low-power read, which pulls one line to 0 V, dragged the other below the pair's input range (doc/failures.md). The precharge clock has a free track on each side, because on a shared track it lifted one bit line by some 40 mV at the start of each read.
+The eight pair units form a cross-quad of two rows of four, with a dummy at each end of both rows and substrate ties at both ends and in the centre. The dummies have collector, base and emitter shorted to VSS. The collectors, bases and emitters are joined by Metal3 lines that cross the units of each row, and the two sides swap lines between the rows. The load resistors and their switches, the latch input pair (common-centroid, ml1, ml2, ml2, ml1, with the two fingers of the clocked tail ml0 at the centre) and the rest of the latch are drawn mirror-symmetric about their centres (`MATCHED`). The bias line, the data lines, the collectors and the latch nodes take the tracks nearest the lower row, each differential pair between neighbours that are alike or static (`TRACK_GROUPS`), because an unbalanced neighbour of a few fF decided every read of the first extraction the same way. The data lines have a VSS track between them and a free track outside each, and the pair's two base lines are 1.2 um apart, so the two lines share 6.8 fF instead of 21 fF. With 21 fF a low-power read, which pulls one line to 0 V, dragged the other below the pair's input range (doc/failures.md). The precharge clock has a free track on each side, because on a shared track it lifted one bit line by some 40 mV at the start of each read.
 
 ![Drawn sense column](doc/sense_column.png)
 
@@ -203,7 +203,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 400 um long instead of 40 um | spec:bias_startup, 682 ns after the supply ramp at sf_hot against 100 ns (`signoff sim` on a patched copy) |
 | sae_wire_estimate | signoff/kudsa13.toml | the SAE wire estimate of the macro's top level entered as 1.2 pF instead of 12 fF | spec:model_agreement: the transistor read's SAE comes 1.6 ns late, and the model, whose controller run carries the columns' own pin loads but not the top level's wire estimates, is 45 % off at tt (`signoff sim` on a patched copy) |
 | read_ignores_standby | signoff/kudsa13.toml | the controller's read qualifier taken from CE and WE alone, so SAE fires on a read in standby | spec:logic_bench, 30 failures |
-| open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, five npn13g2 groups in the layout against four |
+| open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, three npn13g2 groups in the layout against two |
 
 The circuit faults rerun bias_startup (about a minute of CPU) and the model bench (about 12 CPU-minutes) at the five corners, and the logic fault reruns the logic bench. The layout fault redraws the column and reruns LVS in about 2 s.
 
