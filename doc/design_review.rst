@@ -179,3 +179,40 @@ The first whole macro was reviewed after it landed, from CI runs, its netlists a
      - The model's t_wl and t_sae are early by that much; model_agreement is still met at 3.8 to 5.7 %.
      - Not fixed; ``model_controller_netlist`` in ``signoff/pending``.
      - ``model`` bench at every corner.
+
+The macro with the drawn column was reviewed again after the model, logic and flow had landed. Rows 32 to 36 are that review's findings 18 to 22, with what this version did about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The drawn column is one 282 um strip routed through a channel: 17,260 um2 and 679 fF of wiring, 243 fF of it on the sense path, which doubled SAE to Q and took the weakest split under 40 mV.
+     - Blocks access_fast, access_lp and sae_to_q on the extracted column.
+     - Not fixed in this version; the compact hand-drawn column is the next step. The present script redraws the rebuilt circuit in 196 x 52 um (10,281 um2) with 580 fF of wiring, and the extracted column gives SAE to Q of 1.33 ns at tt and 2.21 ns at ss_cold against 0.59 and 0.95 ns on the schematic.
+     - ``column_sae_q`` on the extracted column (row sae_to_q), ``march_fast`` path times; ``sense_column:spec:sae_to_q`` in ``signoff/pending``.
+   * - 33
+     - The tail turned on from a grounded gate, so the emitter settled 0.7 ns after SAE, and the fast-mode latch clock passed a 47 kOhm resistor.
+     - Blocks sae_to_q and access_fast.
+     - The tail's gate stays on the bias line and an enable switch four tails wide sits above it; the replica in tail_bias carries a quarter of both, the switch always on. The fast-mode latch clock is SAE through six inverters and a bypass, with no resistor in its path; low-power mode keeps the 47 kOhm RC. On the schematic the enable follows SAE by 75 ps and the emitter settles 120 ps later at tt.
+     - ``column_sae_q`` at tt, ss_cold and ff_hot, schematic and extracted; ``march_fast`` at every corner.
+   * - 34
+     - The sense latch ran on a starved current-source tail chosen so that a coarse step settled it, and no bench resolved the decision.
+     - Blocks sae_to_q and every reading row.
+     - The latch has a clocked NMOS tail (4/0.13 um, two fingers) and its inner resets were enlarged against their mismatch. Every reading bench has a dangling PWL source with corners 40 ps apart over each read's latch clock window at every corner (python/kudsa13/march.py). The run under a 10 ps cap stopped on the solver (doc/failures.md).
+     - ``march_fast``, ``march_lp``, ``idd_read``, ``idd_lp``, ``split``, ``offset`` and the column benches; the cap comparison in ``doc/failures.md``.
+   * - 35
+     - Each SAE edge pulled the bias line down by 90 mV, because the tail gate's charge came from it.
+     - Risks the gain, the offset and the first read after a pause.
+     - The tail gate no longer switches, so only the tail's drain step couples onto the line, which carries a 0.5 pF gate capacitor and a diode driver at about 37 uA. The line moved by less than 0.1 mV during a read of one extracted column at tt.
+     - ``bias_loop`` (53.8 deg at worst) and ``bias_startup`` (89.5 ns at worst) at every corner.
+   * - 36
+     - Four private biases drew 120 uA at tt, the tails ran for the whole of SAE, and standby left the array, precharge and periphery leaking 1.17 uA at ff_hot.
+     - Blocks supply_current and standby_current.
+     - One bias for the four columns (56 uA at tt in fast mode, 23 uA in low-power mode); the tails stop once the latch decides; a footer raises the array's source to about 0.27 V in standby at ff_hot, which cut the array's share from 0.399 to 0.162 uA. The controller's kit cells still leak about 0.5 uA.
+     - ``idd_read``, ``idd_lp`` and ``standby`` with each block's share; ``retention`` at fs_cold and sf_hot.

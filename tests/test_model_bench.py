@@ -50,7 +50,7 @@ def test_array_slice_keeps_one_row():
 def test_gate_loads_copy_the_sae_gates(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(
-        ".subckt sense_column bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed stby"
+        ".subckt sense_column bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b sel0 sel1 sel2 sel3 din wden sae speed bias"
         " q vdd vss\n"
         "X1 sae_b sae vss vss sg13_lv_nmos ad=0.1p w=0.3u l=0.13u pre_layout=0\n"
         "X2 sae_b sae vdd vdd sg13_lv_pmos w=0.45u l=0.13u\n"

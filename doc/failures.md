@@ -321,3 +321,11 @@ The budget is 3 mV sigma in both modes. The offset bench at ff_hot gave 3.36 mV 
 | 3 | Inner resets 1.5/0.26 um and the clock driver twice as wide; at 3 um, with the outer resets too, 0.651 / 1.042 ns | 2.8 / 2.1 mV, fast-mode mean +3.0 mV | 0.586 / 0.952 ns. Adopted. |
 
 The fast-mode mean follows the output latch's unequal loads on out and outb (attempt 1). It is not budgeted and stands as found.
+
+## Latch breakpoints and their cost
+
+Each reading bench now carries a dangling PWL source whose corners are solver breakpoints across every read's latch clock window. ngspice cuts the step to a tenth of the gap after each corner and restarts at first order, so it takes about four steps a corner. With corners 20 ps apart over windows wide enough for the first drawn column (CLK + 0.35 to 4.1 ns fast, 1.0 to 6.7 ns low-power), the largest step inside a window was 10.7 ps, idd_lp at tt read every bit right where it had read two wrong, and the CPU rose 2.3 to 3 times: idd_read at tt 253 to 726 s, march_fast at tt 928 to 2094 s (`signoff sim` under /usr/bin/time on a loaded machine, circuit of commit 14e7c89). With the rebuilt sense path the windows were narrowed to its latch clock at every corner (CLK + 1.0 to 3.4 ns fast, 1.8 to 6.8 ns low-power) and the corners set 40 ps apart: idd_read at tt took 338 s (0.446 mA) and idd_lp 380 s (0.125 mA, every bit right), on the extracted column at commit 3326528.
+
+## Runs under a 10 ps cap stop on the solver
+
+march_fast at ss_cold under a 10 ps step cap stopped at 39.975 ns, at the first rising CLK edge, with 'timestep too small' on the collector of the tail bias's replica npn13G2 (commit 3326528). idd_read at tt under the same cap stopped at the same time on the other npn13G2 of the bias (circuit of commit 14e7c89). This is the kind of stop described under "Timestep stops on the extracted column are solver breakdowns" above. On smaller decks the breakpoints agreed with a 10 ps cap (circuit of commit 14e7c89): the model bench's transistor read gave an access of 2.9905 ns with breakpoints and 2.9888 ns under the cap, with the same 8 bits, and the column block's t_sq and tau agreed within 0.8 %, where without breakpoints tau came out 33 to 36 % short.
