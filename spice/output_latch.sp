@@ -3,12 +3,13 @@
 .subckt output_latch out outb q vdd vss
 
 * input inverters, equal loads on out and outb
-* Strong pull-ups put the trip point near 0.7 V, so rst and set rise early in
-* the latch's fall.
-xmi1 rst out vss vss sg13_lv_nmos w=0.45u l=0.13u
-xmi2 rst out vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xmi3 set outb vss vss sg13_lv_nmos w=0.45u l=0.13u
-xmi4 set outb vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+* The trip point sits near 0.5 V, below the sense latch's common dip. With
+* it near 0.7 V, a read within 0.3 mV of balance raised rst and set together
+* for up to 0.2 ns and a held Q fell to 0.34 V at tt.
+xmi1 rst out vss vss sg13_lv_nmos w=1u l=0.13u
+xmi2 rst out vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmi3 set outb vss vss sg13_lv_nmos w=1u l=0.13u
+xmi4 set outb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * NOR SR latch, q drives the output load
 * The pull-up stack and the qb pull-down are sized for ss_cold, where the SR

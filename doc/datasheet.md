@@ -1,6 +1,6 @@
 # kudsa13 datasheet
 
-kudsa13 is a 256-bit single-port synchronous SRAM, 64 words of 4 bits, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 85 C. It is meant as the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns of 6T cells. A 4:1 column mux connects one bit-line pair of each column group to a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves each read. You select fast sensing for 100 MHz or low-power sensing for 25 MHz with the SPEED pin, and STBY powers the sense bias down while the array keeps its data.
+kudsa13 is a 256-bit single-port synchronous SRAM, 64 words of 4 bits, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 85 C. It is meant as the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns of 6T cells. A 4:1 column mux connects one bit-line pair of each column group to a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves each read. You select fast sensing for 100 MHz or low-power sensing for 25 MHz with the SPEED pin, and STBY powers the sense bias down and lowers the array's leakage while it keeps its data.
 
 Every figure in this datasheet names its source: the schematic, the extracted sense column in the macro, or the model. Unless a figure names another run, the transistor and model figures come from the CI run of commit 874eddd, which simulated the extracted sense column and the routed controller in the macro. Figures marked as missed do not meet the specification's limit; they are listed under Results.
 
@@ -23,7 +23,7 @@ Q is specified into the D pin of an sg13g2_dfrbp_1 flip-flop and 10 fF of wire. 
 
 ## Operation
 
-The input register is a bank of kit latches that are transparent while CLK is low, so the address is decoded during the low phase. When CLK rises, the latches hold, the selected word line opens one gate later, and the selected cell discharges one line of its data-line pair. A tapped chain of the kit's delay cells raises the sense enable (SAE), which turns on the four emitter-coupled pairs. Their collector split drives a CMOS latch, and the latch sets or resets the SR latch that drives Q. When CLK falls, the word line and SAE fall, and the bit lines and data lines are precharged again from a delayed copy of the falling edge, once the word line has closed. A write drives one data line of each group low through the mux while CLK is high.
+The input register is a bank of kit latches that are transparent while CLK is low, so the address is decoded during the low phase. When CLK rises, the latches hold, the selected word line opens one gate later, and the selected cell discharges one line of its data-line pair. A tapped chain of the kit's delay cells raises the sense enable (SAE), which closes a switch above each of the four pairs' tails, so the pairs carry their full current within about 0.1 ns. The collector split drives a clocked CMOS latch, fired from SAE through a few gates in fast mode and through a longer RC delay in low-power mode, and the latch sets or resets the SR latch that drives Q. Each tail switches off as soon as its latch has decided. When CLK falls, the word line and SAE fall, and the bit lines and data lines are precharged again from a delayed copy of the falling edge, once the word line has closed. A write drives one data line of each group low through the mux while CLK is high.
 
 A cycle with CE low does nothing, and Q holds. Write and read cycles can follow each other in any order.
 
@@ -50,9 +50,9 @@ The address must be stable for the setup time before CLK rises, because the row 
 
 ## Modes, standby and reset
 
-Change SPEED or STBY only in a cycle in which CE was low at the rising edge and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. After every change of SPEED or STBY, wait 100 ns before the next access, because the tail bias settles within 79 ns at every corner (bias_startup, schematic tail bias) and within 86 ns at the corner crossings.
+Change SPEED or STBY only in a cycle in which CE was low at the rising edge and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. After every change of SPEED or STBY, wait 100 ns before the next access, because the tail bias settles within 89.5 ns at every corner (bias_startup, schematic tail bias, `signoff sim` at commit 6345eae). The corner crossings have not been rerun on this bias.
 
-STBY blocks accesses at the controller and turns the tail bias off at the pin, so it works with the clock stopped. The array keeps its data in standby. Stop the clock low before you raise STBY.
+STBY blocks accesses at the controller, turns the tail bias off and opens a footer under the array at the pin, so it works with the clock stopped. The cells' source then rises to about 0.24 V at tt and 0.27 V at ff_hot, and the array keeps its data at lower leakage. On leaving standby the source returns to VSS within about 1 ns. Stop the clock low before you raise STBY.
 
 RST_N clears the input latches, so the macro is idle while RST_N is low. Hold RST_N low at power-up until VDD is within range. A reset does not clear the array.
 
