@@ -216,3 +216,30 @@ The macro with the drawn column was reviewed again after the model, logic and fl
      - Blocks supply_current and standby_current.
      - One bias for the four columns (56 uA at tt in fast mode, 23 uA in low-power mode); the tails stop once the latch decides; a footer raises the array's source to about 0.27 V in standby at ff_hot, which cut the array's share from 0.399 to 0.162 uA. The controller's kit cells still leak about 0.5 uA.
      - ``idd_read``, ``idd_lp`` and ``standby`` with each block's share; ``retention`` at fs_cold and sf_hot.
+
+Before the rebuilt sense path went into the macro, it was reviewed by a reviewer who had no part in it, from the netlists of main at commit 13168a4 and the footer's branch, with short schematic runs of one column at every corner (a 5 ps cap, probe decks outside the project). The reviewer found the tail enable, the NAND that stops the tail, the keeper, both latch clock paths, the hold of Q while the sense latch resets, the shared bias (56 uA at tt in fast mode, at least 53.8 deg and at most 89.5 ns), the footer's retention at its settled level, its wake-up and its cost to reads sound. The enable comes 0.14 to 0.16 ns after SAE at ss_cold, against the plan's 0.10 ns line. Not reviewed: the extracted column, offset under mismatch, four columns on the shared line at once, low-power mode at sf_hot and fs_cold, the macro benches and write speed through the footer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Within about 0.3 mV of the trip point, out and outb fall together to about 0.55 V for 100 to 200 ps, below the SR latch inputs' 0.7 V trip point, so rst and set are high at once. A held Q fell to 0.342 V at tt with 1.8 mV on the data lines, and rose to 0.16 V at fs_cold when it should hold low.
+     - Risks a held Q that crosses VDD/2, which a march counts as an error and a flop can capture.
+     - The input inverters trip near 0.5 V (1/0.13 and 1.2/0.13 um). The reviewer's deck at tt with 1.7 to 2.0 mV then left min(rst, set) under 0.21 V and Q switched only where the data changed; SAE to Q rose by 23 ps (column_sae_q, schematic).
+     - The reviewer's probe deck at tt only; no sign-off bench steps reads across the trip point (``output_latch_overlap`` in ``signoff/pending``).
+   * - 38
+     - The retention bench's 1 us of standby lets the cells' source rise only by leakage, to 45 mV at sf_hot and about 0 V at fs_cold, against 0.33 and 0.27 V when settled, so retention_reads does not test the raised source.
+     - The row gives false confidence for the corners it names.
+     - Not fixed. The bench should start in standby from an operating point with only the high cell nodes preset, release STBY and read the words back, and print the source level at release.
+     - ``retention_source_level`` in ``signoff/pending``.
+   * - 39
+     - The footer was built on the old sense path, so its standby shares and retention figures were taken with a private bias in each column.
+     - The figures did not describe the macro on main.
+     - The footer was merged onto the rebuilt sense path, and the standby and retention benches were rerun after the merge.
+     - ``standby`` at ff_hot and ``retention`` at fs_cold and sf_hot.
