@@ -66,7 +66,10 @@ Each attempt builds on the one before. The access times are compared with the sa
 | 2 | As 1, with the bitcell pull-up at L 0.4 um instead of 0.2 um | standby 1.057 uA (array 0.303). DC sweeps of one cell give a read noise margin of 213, 255, 144, 206 and 223 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, against 231, 257, 181, 224 and 241 mV, and a hold margin 2 to 27 mV lower. The cell flips at a bit-line level 40 to 88 mV higher, but in column_rw the written node takes longer to reach 90 % of VDD, 0.89 to 2.27 ns against 0.61 to 1.19 ns over the five corners, with no cell error and the same read current. march_fast 0 wrong bits at ff_hot (2.141 ns) and ss_cold (4.647 ns), mode_change 0 wrong bits at sf_hot. |
 | 3 | As 2, with a 1/0.13 um NMOS under the sources of the three n2 mirrors of the tail bias, opened in standby. The column was redrawn (282.4 to 286.2 um long, DRC and LVS clean). | standby 1.031 uA (columns 0.192). march_fast 0 wrong bits at ff_hot (2.140 ns), mode_change 0 wrong bits, bias_loop met at all five corners and bias_startup at four. At fs_cold bias_startup stopped 92 ns into standby with 'timestep too small' on a pair npn13G2, and ran through without the switch. The mirrors' common source floats in standby. |
 
-No attempt reaches the limit, and each weakens something else, so none is in the design. Attempt 1 slows the worst read at ss_cold by 14 ps, attempt 2 costs read noise margin and write time, and attempt 3 stops a bias start-up run. What remains is at the kit's own leakage for its size: the latches, the cells' pull-down and access devices, and the precharge PMOS that feed the floating lines. Attempt 3 could come back with the mirrors' source pulled to VDD in standby instead of left open, which adds a device to each column. The other levers were not tried because each would weaken another row. PMOS at L 0.2 um in the latch clock driver and the output latch would slow SAE to Q, a header on the word-line drivers would slow the word line, and a thick-oxide pull-up in the bitcell drops the read noise margin at ff_hot to 115 mV in the same DC sweep.
+| 4 | A retention footer: a 40/0.13 um NMOS between the cells' source and VSS, off in standby, and a 0.15/0.13 um diode-connected NMOS that holds the source up, with every cell NMOS body on the substrate | The source settles at 0.24 V at tt and 0.27 V at ff_hot. standby at ff_hot 1.022 uA on the schematic column with the routed controller (array 0.162, bit lines 0.001 uA), against 1.094 uA without the footer. march_fast at ss_cold 0 wrong bits at 4.691 ns against 4.704 ns. Adopted. With the rebuilt sense path the extracted macro gives 1.147 uA (commit 0832435): the columns and shared bias leak 0.353 uA against 0.227 uA, from the larger output latch, the enable gates and the six-inverter latch clock. |
+| 5 | A thick-oxide 800/0.45 um header on the controller's supply, off in standby | 0.538 uA at ff_hot before the bias was shared (controller 0.008 uA), march_fast at ss_cold 19 ps slower. The retention bench on the extracted column stopped on 'timestep too small' at a pair npn13G2 at fs_cold and sf_hot. Not adopted. |
+
+Attempts 1 to 3 do not reach the limit and each weakens something else, so none of them is in the design; attempt 4 is. Attempt 1 slows the worst read at ss_cold by 14 ps, attempt 2 costs read noise margin and write time, and attempt 3 stops a bias start-up run. What remains is at the kit's own leakage for its size: the latches, the cells' pull-down and access devices, and the precharge PMOS that feed the floating lines. Attempt 3 could come back with the mirrors' source pulled to VDD in standby instead of left open, which adds a device to each column. The other levers were not tried because each would weaken another row. PMOS at L 0.2 um in the latch clock driver and the output latch would slow SAE to Q, a header on the word-line drivers would slow the word line, and a thick-oxide pull-up in the bitcell drops the read noise margin at ff_hot to 115 mV in the same DC sweep.
 
 ## Timestep too small in the marches
 
@@ -328,4 +331,8 @@ Each reading bench now carries a dangling PWL source whose corners are solver br
 
 ## Runs under a 10 ps cap stop on the solver
 
-march_fast at ss_cold under a 10 ps step cap stopped at 39.975 ns, at the first rising CLK edge, with 'timestep too small' on the collector of the tail bias's replica npn13G2 (commit 3326528). idd_read at tt under the same cap stopped at the same time on the other npn13G2 of the bias (circuit of commit 14e7c89). This is the kind of stop described under "Timestep stops on the extracted column are solver breakdowns" above. On smaller decks the breakpoints agreed with a 10 ps cap (circuit of commit 14e7c89): the model bench's transistor read gave an access of 2.9905 ns with breakpoints and 2.9888 ns under the cap, with the same 8 bits, and the column block's t_sq and tau agreed within 0.8 %, where without breakpoints tau came out 33 to 36 % short.
+march_fast at ss_cold under a 10 ps step cap stopped at 39.975 ns, at the first rising CLK edge, with 'timestep too small' on the collector of the tail bias's replica npn13G2 (commit 3326528). idd_read at tt under the same cap stopped at the same time on the other npn13G2 of the bias (circuit of commit 14e7c89). This is the kind of stop described under "Timestep stops on the extracted column are solver breakdowns" above. The same march under a 9 ps cap had not finished after about 45 CPU-minutes and was stopped, so no march has been compared with a cap. On smaller decks the breakpoints agreed with a 10 ps cap (circuit of commit 14e7c89): the model bench's transistor read gave an access of 2.9905 ns with breakpoints and 2.9888 ns under the cap, with the same 8 bits, and the column block's t_sq and tau agreed within 0.8 %, where without breakpoints tau came out 33 to 36 % short.
+
+## Breakpoint pitch and CI time
+
+With corners 40 ps apart the offset bench took about 85 s a sample on the extracted column, and a whole sign-off run was estimated at 850 CPU-minutes, beyond what CI can run in 120 minutes on 8 cores. Corners 80 ps apart keep the largest step inside a window near 40 ps, a tenth of the 0.5 ns steps that read wrong before, and idd_lp at tt still read every bit right (0.1246 mA against 0.1248 mA at 40 ps, 319 s against 380 s of CPU, commit c235734). The offset bench then took about 51 s a sample. The pitch is not compared with a cap.
