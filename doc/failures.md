@@ -66,7 +66,7 @@ Each attempt builds on the one before. The access times are compared with the sa
 | 2 | As 1, with the bitcell pull-up at L 0.4 um instead of 0.2 um | standby 1.057 uA (array 0.303). DC sweeps of one cell give a read noise margin of 213, 255, 144, 206 and 223 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, against 231, 257, 181, 224 and 241 mV, and a hold margin 2 to 27 mV lower. The cell flips at a bit-line level 40 to 88 mV higher, but in column_rw the written node takes longer to reach 90 % of VDD, 0.89 to 2.27 ns against 0.61 to 1.19 ns over the five corners, with no cell error and the same read current. march_fast 0 wrong bits at ff_hot (2.141 ns) and ss_cold (4.647 ns), mode_change 0 wrong bits at sf_hot. |
 | 3 | As 2, with a 1/0.13 um NMOS under the sources of the three n2 mirrors of the tail bias, opened in standby. The column was redrawn (282.4 to 286.2 um long, DRC and LVS clean). | standby 1.031 uA (columns 0.192). march_fast 0 wrong bits at ff_hot (2.140 ns), mode_change 0 wrong bits, bias_loop met at all five corners and bias_startup at four. At fs_cold bias_startup stopped 92 ns into standby with 'timestep too small' on a pair npn13G2, and ran through without the switch. The mirrors' common source floats in standby. |
 
-| 4 | A retention footer: a 40/0.13 um NMOS between the cells' source and VSS, off in standby, and a 0.15/0.13 um diode-connected NMOS that holds the source up, with every cell NMOS body on the substrate | The source settles at 0.24 V at tt and 0.27 V at ff_hot. standby at ff_hot 1.022 uA on the schematic column with the routed controller (array 0.162, bit lines 0.001 uA), against 1.094 uA without the footer. march_fast at ss_cold 0 wrong bits at 4.691 ns against 4.704 ns. Adopted. With the rebuilt sense path the extracted macro gives 1.147 uA (commit 0832435): the columns and shared bias leak 0.353 uA against 0.227 uA, from the larger output latch, the enable gates and the six-inverter latch clock. |
+| 4 | A retention footer: a 40/0.13 um NMOS between the cells' source and VSS, off in standby, and a 0.15/0.13 um diode-connected NMOS that holds the source up, with every cell NMOS body on the substrate | The source settles at 0.24 V at tt and 0.27 V at ff_hot. standby at ff_hot 1.022 uA on the schematic column with the routed controller (array 0.162, bit lines 0.001 uA), where the last CI run gave 1.179 uA without it (extracted column, commit 874eddd). march_fast at ss_cold 0 wrong bits at 4.691 ns against 4.704 ns. Adopted. With the rebuilt sense path the extracted macro gives 1.147 uA (commit 0832435): the columns and shared bias leak 0.353 uA against 0.227 uA, from the larger output latch, the enable gates and the six-inverter latch clock. |
 | 5 | A thick-oxide 800/0.45 um header on the controller's supply, off in standby | 0.538 uA at ff_hot before the bias was shared (controller 0.008 uA), march_fast at ss_cold 19 ps slower. The retention bench on the extracted column stopped on 'timestep too small' at a pair npn13G2 at fs_cold and sf_hot. Not adopted. |
 
 Attempts 1 to 3 do not reach the limit and each weakens something else, so none of them is in the design; attempt 4 is. Attempt 1 slows the worst read at ss_cold by 14 ps, attempt 2 costs read noise margin and write time, and attempt 3 stops a bias start-up run. What remains is at the kit's own leakage for its size: the latches, the cells' pull-down and access devices, and the precharge PMOS that feed the floating lines. Attempt 3 could come back with the mirrors' source pulled to VDD in standby instead of left open, which adds a device to each column. The other levers were not tried because each would weaken another row. PMOS at L 0.2 um in the latch clock driver and the output latch would slow SAE to Q, a header on the word-line drivers would slow the word line, and a thick-oxide pull-up in the bitcell drops the read noise margin at ff_hot to 115 mV in the same DC sweep.
