@@ -24,16 +24,18 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The extracted figures below come from `signoff sim` runs of single benches at the commit named, on the extracted column, and the schematic figures from `signoff sim --schematic`. The CI run of this version is cited in `signoff/pending` once it has run.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The march figures come from the CI run of commit d96ef01 (`.ci/run` on a clean clone with an empty HOME), the other extracted figures from `signoff sim` runs of single benches at the commit named, and the schematic figures from `signoff sim --schematic`.
 
 | Row | Limit | Extracted column | Schematic column | Status |
 |---|---|---|---|---|
-| march_fast, bit errors | 0 | 0 of 384 at tt (commit e57c21b) | 0 of 384 at tt and ss_cold (commit 6345eae) | met where run |
-| access_fast | 2.5 ns | about 3.1 ns at ss_cold (0.93 ns to SAE and 2.21 ns SAE to Q, column_sae_q at commit 13168a4); 2.177 ns at tt (march_fast, commit e57c21b) | 1.896 ns at ss_cold, 1.253 ns at tt (commit 6345eae) | not met |
-| access_lp | 5 ns | not run on the rebuilt sense path | not run to the end (a timestep stop at ss_cold before the breakpoints) | not met |
+| march_typical and march_fast, bit errors | 0 | 0 of 384 at every corner (CI run of commit d96ef01) | 0 of 384 at tt and ss_cold (commit 6345eae) | met |
+| access_fast | 2.5 ns | 3.416 ns at ss_cold (sf_hot 2.682, tt 2.132, fs_cold 1.708, ff_hot 1.537; CI run of commit d96ef01) | 1.896 ns at ss_cold, 1.253 ns at tt (commit 6345eae) | not met |
+| access_fast_stretch | 1.8 ns | 3.416 ns at ss_cold | 1.896 ns at ss_cold | missed (stretch) |
+| march_lp, bit errors | 0 | 0 of 384 at tt, ss_cold and ff_hot (CI run of commit d96ef01) | | met where read |
+| access_lp | 5 ns | 6.843 ns at ss_cold (tt 4.381, ff_hot 3.072; CI run of commit d96ef01) | not run to the end | not met |
 | split | 40 mV | 68.6 mV at ss_cold, 114.6 at tt and 159.7 at ff_hot with mismatch (3 samples each, commit 3326528) | | met where run |
-| offset_fast, sigma | 4 mV | 2.38 mV at ff_hot, 2.01 at sf_hot, 1.97 at fs_cold (30 samples each, commit c235734), 1.68 at tt (23 samples, commit c235734), 1.53 at ss_cold (30 samples, commit 3326528); every run gave a value | 2.8 mV at ff_hot over 6 samples | met where run |
-| offset_lp, sigma | 4 mV | 2.77 mV at ff_hot, 2.05 at sf_hot, 1.88 at fs_cold, 1.79 at tt, 1.53 at ss_cold, the same runs | 2.1 mV at ff_hot over 6 samples | met where run |
+| offset_fast, sigma | 4 mV | 2.38 mV at ff_hot (tt 1.85, ss_cold 1.53, sf_hot 2.01, fs_cold 1.97), 30 samples a corner, every run with a value, means +1.0 to +3.4 mV (CI run of commit d96ef01) | 2.8 mV at ff_hot over 6 samples | met |
+| offset_lp, sigma | 4 mV | 2.77 mV at ff_hot (tt 1.99, ss_cold 1.55, sf_hot 2.05, fs_cold 1.88), the same runs | 2.1 mV at ff_hot over 6 samples | met |
 | supply_current | 0.5 mA | 0.446 mA at tt (commit c235734) | 0.293 mA at tt (commit 6345eae) | met |
 | supply_current_lp_stretch | 0.1 mA | 0.125 mA at tt, every bit right (commit c235734) | | missed (stretch) |
 | standby_current | 1 uA | 1.147 uA at ff_hot (commit 0832435) | | not met |
