@@ -31,8 +31,8 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | march_typical and march_fast, bit errors | 0 | 0 of 384 at every corner (CI run of commit d96ef01) | 0 of 384 at tt and ss_cold (commit 6345eae) | met |
 | access_fast | 2.5 ns | 3.416 ns at ss_cold (sf_hot 2.682, tt 2.132, fs_cold 1.708, ff_hot 1.537; CI run of commit d96ef01) | 1.896 ns at ss_cold, 1.253 ns at tt (commit 6345eae) | not met |
 | access_fast_stretch | 1.8 ns | 3.416 ns at ss_cold | 1.896 ns at ss_cold | missed (stretch) |
-| march_lp, bit errors | 0 | 0 of 384 at tt, ss_cold and ff_hot (CI run of commit d96ef01) | | met where read |
-| access_lp | 5 ns | 6.843 ns at ss_cold (tt 4.381, ff_hot 3.072; CI run of commit d96ef01) | not run to the end | not met |
+| march_lp, bit errors | 0 | 0 of 384 at every corner (CI run of commit d96ef01) | | met |
+| access_lp | 5 ns | 6.843 ns at ss_cold (sf_hot 5.100, tt 4.381, fs_cold 3.913, ff_hot 3.072; CI run of commit d96ef01) | not run to the end | not met |
 | split | 40 mV | 68.6 mV at ss_cold, 114.6 at tt and 159.7 at ff_hot with mismatch (3 samples each, commit 3326528) | | met where run |
 | offset_fast, sigma | 4 mV | 2.38 mV at ff_hot (tt 1.85, ss_cold 1.53, sf_hot 2.01, fs_cold 1.97), 30 samples a corner, every run with a value, means +1.0 to +3.4 mV (CI run of commit d96ef01) | 2.8 mV at ff_hot over 6 samples | met |
 | offset_lp, sigma | 4 mV | 2.77 mV at ff_hot (tt 1.99, ss_cold 1.55, sf_hot 2.05, fs_cold 1.88), the same runs | 2.1 mV at ff_hot over 6 samples | met |
