@@ -33,7 +33,7 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | access_fast_stretch | 1.8 ns | 3.416 ns at ss_cold | 1.896 ns at ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 0 of 384 at every corner (CI run of commit d96ef01) | | met |
 | access_lp | 5 ns | 6.843 ns at ss_cold (sf_hot 5.100, tt 4.381, fs_cold 3.913, ff_hot 3.072; CI run of commit d96ef01) | not run to the end | not met |
-| split | 40 mV | 68.6 mV at ss_cold, 114.6 at tt and 159.7 at ff_hot with mismatch (3 samples each, commit 3326528) | | met where run |
+| split | 40 mV | 50.2 mV at ss_cold (tt 83.7, ff_hot 118.7, sf_hot 65.3, fs_cold 94.6), 3 samples a corner, every run with a value (CI run of commit d96ef01) | not run on the schematic | met |
 | offset_fast, sigma | 4 mV | 2.38 mV at ff_hot (tt 1.85, ss_cold 1.53, sf_hot 2.01, fs_cold 1.97), 30 samples a corner, every run with a value, means +1.0 to +3.4 mV (CI run of commit d96ef01) | 2.8 mV at ff_hot over 6 samples | met |
 | offset_lp, sigma | 4 mV | 2.77 mV at ff_hot (tt 1.99, ss_cold 1.55, sf_hot 2.05, fs_cold 1.88), the same runs | 2.1 mV at ff_hot over 6 samples | met |
 | supply_current | 0.5 mA | 0.446 mA at tt (commit c235734) | 0.293 mA at tt (commit 6345eae) | met |

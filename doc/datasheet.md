@@ -106,10 +106,10 @@ The table gives every row of the specification with its figure. The march and ac
 | Low-power access, worst corner | 5 ns | 6.843 ns at ss_cold | extracted column, CI | missed |
 | Offset sigma, fast mode | 4 mV | 2.38 mV at ff_hot, 30 samples a corner, every run with a value | extracted column, CI | met |
 | Offset sigma, low-power mode | 4 mV | 2.77 mV at ff_hot | extracted column, CI | met |
-| Data-line split, weakest cell | 40 mV | 68.6 mV at ss_cold, 3 samples a corner at tt, ss_cold and ff_hot | extracted column, `signoff sim split`, commit 3326528 | met where run |
-| Supply current, fast mode, tt | 0.5 mA | 0.446 mA | extracted column, `signoff sim idd_read`, commit c235734 | met |
-| Supply current, low-power mode, stretch | 0.1 mA | 0.125 mA | extracted column, `signoff sim idd_lp`, commit c235734 | missed |
-| Standby current, ff_hot | 1 uA | 1.147 uA | extracted column, `signoff sim standby`, commit 0832435 | missed |
+| Data-line split, weakest cell | 40 mV | 50.2 mV at ss_cold, 3 samples a corner | extracted column, CI | met |
+| Supply current, fast mode, tt | 0.5 mA | 0.446 mA | extracted column, CI | met |
+| Supply current, low-power mode, stretch | 0.1 mA | 0.125 mA | extracted column, CI | missed |
+| Standby current, ff_hot | 1 uA | 1.147 uA | extracted column, CI | missed |
 | Bias loop phase margin | 45 deg | 53.8 deg at ff_hot | schematic tail bias | met |
 | Bias settling | 100 ns | 89.5 ns at ss_cold | schematic tail bias | met |
 | Model against transistors, fast access | 15 % | 5.9 % at tt | model and extracted column, `signoff sim model`, commit 6345eae | met at tt |
