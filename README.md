@@ -41,7 +41,7 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | standby_current | 1 uA | 1.147 uA at ff_hot (commit 0832435) | | not met |
 | bias_stability | 45 deg | 53.8 deg at ff_hot (tail bias schematic) | | met |
 | bias_startup | 100 ns | 89.5 ns at ss_cold (tail bias schematic) | | met |
-| model_agreement | 15 % | 5.9 % at tt (commit 6345eae) | | met at tt |
+| model_agreement | 15 % | 7.77 % at fs_cold (tt 6.55, ss_cold 6.60, ff_hot 6.83, sf_hot 6.31; CI run of commit d96ef01) | | met |
 | sae_to_q (sense column alone) | 0.65 ns | 1.325 ns at tt, 2.213 at ss_cold, 0.913 at ff_hot (commit 13168a4) | 0.570, 0.922 and 0.405 ns before the last latch change, 0.593, 0.945 and 0.429 ns after it | not met |
 
 The rows that the logic, flow, setup and hold and mode-change benches judge did not change with the sense path and were met in the CI run of commit 874eddd (logic 0 failures, flow setup 0.000 ns and hold 0.061 ns, no routing violation, setup_hold_reads and mode_change_reads 0 bit errors). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets access_fast with 0.6 ns to spare.

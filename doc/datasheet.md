@@ -112,7 +112,7 @@ The table gives every row of the specification with its figure. The march and ac
 | Standby current, ff_hot | 1 uA | 1.147 uA | extracted column, CI | missed |
 | Bias loop phase margin | 45 deg | 53.8 deg at ff_hot | schematic tail bias | met |
 | Bias settling | 100 ns | 89.5 ns at ss_cold | schematic tail bias | met |
-| Model against transistors, fast access | 15 % | 5.9 % at tt | model and extracted column, `signoff sim model`, commit 6345eae | met at tt |
+| Model against transistors, fast access | 15 % | 7.77 % at fs_cold, 6.55 % at tt | model and extracted column, CI | met |
 | Controller bench around the model, failures | 0 | 0 | logic, CI run of commit 874eddd | met |
 | Reset test, unknown outputs | 0 | 0 | logic, CI run of commit 874eddd | met |
 | Flow setup and hold slack | 0 ns | 0.000 and 0.061 ns | routed controller, CI run of commit 874eddd | met |
