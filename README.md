@@ -153,7 +153,7 @@ The parameters come from block runs at the corner in the model bench (benches/mo
 
 `make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
 
-The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit 874eddd the model gave 2.847 ns at tt against 2.960 ns on transistors, and 4.451 against 4.651 ns at ss_cold, an error of 3.8 to 5.7 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
+The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit d96ef01 the model gave 1.982 ns at tt against 2.121 ns on transistors, and 3.173 against 3.397 ns at ss_cold, an error of 6.3 to 7.8 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
 
 ## Controller logic and flow
 
