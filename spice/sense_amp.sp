@@ -82,13 +82,21 @@ xmbn sw speed rd vss sg13_lv_nmos w=0.6u l=0.13u
 xmbp sw speed_b rd vdd sg13_lv_pmos w=0.9u l=0.13u
 
 * latch clock, low-power mode
-* With the bypass open, about 47 kOhm into 17 fF adds close to 1 ns while the
-* pair develops its split at a quarter of the current.
-xrd sd rd vss rhigh w=0.5u l=17.5u
-xmcn rd speed_b cd vss sg13_lv_nmos w=0.3u l=0.13u
-xmcp rd speed cd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmcg cd speed vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcd cd vss cap_cmim w=3.4u l=3.4u
+* SAE through four inverters at L 0.5 um, selected when the bypass opens,
+* fires the latch about 0.95 ns after SAE at tt and 1.25 ns at ss_cold, when
+* the collectors at a quarter of the current carry about 170 mV for 40 mV in.
+* Gates track the chain's cells over the corners; a 47 kOhm rhigh into 17 fF
+* did not, taking 2.2 ns at ss_cold against 1.4 ns at tt (doc/failures.md).
+xml1n l1 sd vss vss sg13_lv_nmos w=0.3u l=0.5u
+xml1p l1 sd vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xml2n l2 l1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xml2p l2 l1 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xml3n l3 l2 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xml3p l3 l2 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xml4n ld l3 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xml4p ld l3 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xmcn ld speed_b rd vss sg13_lv_nmos w=0.6u l=0.13u
+xmcp ld speed rd vdd sg13_lv_pmos w=0.9u l=0.13u
 
 * latch clock driver
 xmd3 clk_b rd vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -331,8 +331,23 @@ Each reading bench now carries a dangling PWL source whose corners are solver br
 
 ## Runs under a 10 ps cap stop on the solver
 
-march_fast at ss_cold under a 10 ps step cap stopped at 39.975 ns, at the first rising CLK edge, with 'timestep too small' on the collector of the tail bias's replica npn13G2 (commit 3326528). idd_read at tt under the same cap stopped at the same time on the other npn13G2 of the bias (circuit of commit 14e7c89). This is the kind of stop described under "Timestep stops on the extracted column are solver breakdowns" above. The same march under a 9 ps cap had not finished after about 45 CPU-minutes and was stopped, so no march has been compared with a cap. On smaller decks the breakpoints agreed with a 10 ps cap (circuit of commit 14e7c89): the model bench's transistor read gave an access of 2.9905 ns with breakpoints and 2.9888 ns under the cap, with the same 8 bits, and the column block's t_sq and tau agreed within 0.8 %, where without breakpoints tau came out 33 to 36 % short.
+march_fast at ss_cold under a 10 ps step cap stopped at 39.975 ns, at the first rising CLK edge, with 'timestep too small' on the collector of the tail bias's replica npn13G2 (commit 3326528). idd_read at tt under the same cap stopped at the same time on the other npn13G2 of the bias (circuit of commit 14e7c89). This is the kind of stop described under "Timestep stops on the extracted column are solver breakdowns" above. The same march under a 9 ps cap had not finished after about 45 CPU-minutes and was stopped, so no march has been compared with a cap. On the schematic column of commit 76e4273, march_fast at ss_cold under a 10 ps cap (`signoff sim --schematic` on a copy of the deck) stopped at the same 39.975 ns, the corner of the first CLK edge, with a step of 1.25e-23 s on the same replica npn13G2's collector after 368 s of CPU, so the stop does not come from the extraction. On smaller decks the breakpoints agreed with a 10 ps cap (circuit of commit 14e7c89): the model bench's transistor read gave an access of 2.9905 ns with breakpoints and 2.9888 ns under the cap, with the same 8 bits, and the column block's t_sq and tau agreed within 0.8 %, where without breakpoints tau came out 33 to 36 % short.
 
 ## Breakpoint pitch and CI time
 
 With corners 40 ps apart the offset bench took about 85 s a sample on the extracted column, and a whole sign-off run was estimated at 850 CPU-minutes, beyond what CI can run in 120 minutes on 8 cores. Corners 80 ps apart keep the largest step inside a window near 40 ps, a tenth of the 0.5 ns steps that read wrong before, and idd_lp at tt still read every bit right (0.1246 mA against 0.1248 mA at 40 ps, 319 s against 380 s of CPU, commit c235734). The offset bench then took about 51 s a sample. The pitch is not compared with a cap.
+
+## Low-power latch clock slow at ss_cold
+
+The schematic budget for access_lp is 4.0 ns at ss_cold. The controller raises SAE 2.18 ns after CLK in low-power mode at ss_cold (ctrl_timing, synthesised controller), and a low-power version of column_sae_q (SPEED low, 20 ns cycle, 6 ns of SAE, a copy of the bench) gave 2.61 ns from SAE to Q at ss_cold and 1.64 ns at tt on the schematic of commit 76e4273, so the macro would take about 4.8 ns. The waveforms showed why: the 47 kOhm rhigh rises to some 71 kOhm at ss_cold (its -2300 ppm/K and the wcs sheet), and the transmission gate between it and the 17 fF MIM capacitor conducts poorly at mid-rail at 1.08 V and -40 C. The latch clock's input therefore hung between 0.65 and 0.77 V, and its first inverter took 1.1 ns to switch. The latch clock rose 2.2 ns after SAE at ss_cold against 1.4 ns at tt, while the collectors already carried 140 mV at 1.0 ns.
+
+| Attempt | Change (schematic, low-power column_sae_q) | SAE to Q, ss_cold / tt / ff_hot |
+|---|---|---|
+| 1 | MIM capacitor from the RC node to an NMOS switch to VSS, on in low-power mode, in place of the transmission gate | 3.27 / 1.78 / 1.07 ns. The switch conducts at every corner, but the RC itself (about 71 kOhm into 25 fF at ss_cold) is then slower still. Not adopted. |
+| 2 | No resistor: SAE through four inverters at L 0.5 um (0.3 and 0.45 um wide), selected by a transmission gate beside the fast-mode bypass | 1.59 / 1.17 / 0.97 ns; the latch clock rises 0.95 ns after SAE at tt and 1.25 ns at ss_cold, with about 170 mV on the collectors. Offset over six samples: 1.25 mV low-power and 2.12 mV fast at ff_hot, 1.21 and 1.80 mV at tt (`signoff sim offset --schematic --samples 6`). Adopted. |
+
+The layout script draws the new devices in the latch-clock stage without edits: the column is 199.3 x 52.4 um, DRC clean and LVS matched (`signoff run signoff/sense_column.toml --only drc,lvs,pex`). On the extracted column the low-power SAE to Q is 2.36 ns at tt, 3.34 ns at ss_cold and 1.86 ns at ff_hot with the same copy of the bench.
+
+## Retention reads without their breakpoints
+
+The breakpoint windows of every macro bench were placed at the first clock edge plus the cycle count times the period. The retention bench stops the clock for its 1 us of standby, so its 16 reads after the standby fell 1.1 us later than their windows, which lay over the writes and the idle cycle instead (benches/stim/retention.stim of commit 76e4273). The test of the windows made the same sum, so it passed. The windows now follow each cycle's own clock edge (`Bench.edge`), and a new test checks every window against the rising edges of the generated clock source itself.
