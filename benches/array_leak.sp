@@ -220,7 +220,7 @@ save i(varray) i(vdec) i(vprobe_bl0) i(vprobe_blb0) i(vprobe_bl1)
 + i(vprobe_blb11) i(vprobe_bl12) i(vprobe_blb12) i(vprobe_bl13)
 + i(vprobe_blb13) i(vprobe_bl14) i(vprobe_blb14) i(vprobe_bl15)
 + i(vprobe_blb15)
-tran 100p 20n
+tran 0.5n 20n
 
 * static current, averaged over the last 5 ns
 let iarray = -i(varray)

@@ -231,7 +231,7 @@ save v(vdd) v(wlen) v(wden) v(pre_b) v(wl6) v(wl9) v(dl) v(dlb) v(bl1) v(blb3)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xarray.xr6c{$c}.q) v(xarray.xr9c{$c}.q)
 end
-tran 10p 37n
+tran 0.5n 37n
 
 let vh = v(vdd)[0] / 2
 let v90 = v(vdd)[0] * 0.9

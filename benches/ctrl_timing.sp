@@ -113,7 +113,7 @@ set num_threads=1
 save v(vdd) v(clk) v(wlen) v(wl0) v(wl5) v(wl10) v(wl15) v(pre_b) v(sae) v(wden) v(xctrl.hold_address)
 + v(a0) v(a1) v(a3) v(row0) v(row1) v(row2) v(row3)
 + v(col0) v(col1) v(col2) v(col3) v(din0) v(din1) v(din2) v(din3)
-tran 10p 210n 0 50p
+tran 0.5n 210n
 
 let half = mean(v(vdd))/2
 let low = mean(v(vdd))*0.1

@@ -465,7 +465,7 @@ def transistor_read(simulator, vdd):
     times = [moment for moment, index, bit in paths if index == last]
     if len(times) != march.BITS:
         raise BenchError(f"{len(times)} of {march.BITS} Q bits switch in the last read")
-    splits = [value for value, index, bit in measure.split_values(columns, settings, pattern) if index == last]
+    splits = [value for value, index, bit, slew in measure.split_values(columns, settings, pattern) if index == last]
     return max(times) * 1e9, min(splits) * 1e3
 
 

@@ -23,11 +23,23 @@ def test_every_read_and_nothing_else_gets_a_window(bench):
     assert len(runs) == len(reads)
     for index, run in zip(reads, runs):
         start, stop = march.BREAK_WINDOWS_NS[bench.speed_at(index)]
-        edge = bench.first_edge + index * bench.period
+        edge = bench.edge(index)
         assert run[0][0] == pytest.approx(edge + start)
         assert run[-1][0] >= edge + stop - 1e-9
         assert run[-1][0] < edge + stop + 2 * march.BREAK_PITCH_NS
         assert run[0][1] == 0 and run[-1][1] == 0
+
+
+@pytest.mark.parametrize("bench", march.benches(), ids=lambda bench: bench.name)
+def test_every_window_starts_after_a_rising_clock_edge_of_the_stimulus(bench):
+    """The windows against the clock source itself, so that a pause after a
+    standby (retention) cannot leave a read without its window."""
+    points = bench.clock()
+    rises = [(before[0] + after[0]) / 2 for before, after in zip(points, points[1:])
+             if before[1] == 0 and after[1] == 1]
+    starts = sorted({march.BREAK_WINDOWS_NS[level][0] for level in (0, 1)})
+    for run in windows(bench.breakpoints()):
+        assert any(run[0][0] == pytest.approx(rise + start) for rise in rises for start in starts)
 
 
 @pytest.mark.parametrize("bench", march.benches(), ids=lambda bench: bench.name)

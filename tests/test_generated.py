@@ -3,6 +3,8 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 from kudsa13 import march
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,9 +93,29 @@ def test_retention_standby_has_the_clock_stopped_and_the_bias_settled():
     stby = bench.pwl("stby")
     rises = [time for (time, level), (after, next_level) in zip(stby, stby[1:]) if level == 0 and next_level == 1]
     falls = [after for (time, level), (after, next_level) in zip(stby, stby[1:]) if level == 1 and next_level == 0]
-    assert len(rises) == 1 and len(falls) == 1
-    assert falls[0] - rises[0] >= length
+    # the first fall ends the standby at the start, the second the one after the writes
+    assert len(rises) == 1 and len(falls) == 2
+    assert falls[1] - rises[0] >= length
     assert rises[0] >= bench.edge(index) + bench.period / 2
     clock = bench.clock()
     assert all(level == 0 for time, level in clock if rises[0] <= time < bench.edge(index + 1) - march.EDGE_NS / 2)
-    assert bench.edge(index + 1) - falls[0] >= march.BIAS_SETTLE_NS
+    assert bench.edge(index + 1) - falls[1] >= march.BIAS_SETTLE_NS
+
+
+def test_retention_starts_in_standby_and_reads_the_preset_words_first():
+    bench = next(bench for bench in march.benches() if bench.name == "retention")
+    stby = bench.pwl("stby")
+    assert stby[0] == (0.0, 1) and bench.high_only
+    wake = next(after for (time, level), (after, next_level) in zip(stby, stby[1:]) if level == 1 and next_level == 0)
+    assert wake == pytest.approx(march.WAKE_NS + march.EDGE_NS)
+    assert bench.edge(0) - wake >= march.BIAS_SETTLE_NS
+    assert all(level == 0 for time, level in bench.clock() if time < bench.edge(0) - march.EDGE_NS)
+    reset = bench.pwl("rst_n")
+    release = next(after for (time, level), (after, next_level) in zip(reset, reset[1:]) if level == 0 and next_level == 1)
+    assert wake < release < bench.edge(0)
+    preset = march.preset_cells()
+    reads = bench.cycles[:march.ROWS]
+    assert all(operation == "R" for operation, address, data in reads)
+    for operation, address, data in reads:
+        row, select = address >> 2, address & 3
+        assert data == sum(preset[(row, bit * 4 + select)] << bit for bit in range(march.BITS))

@@ -190,6 +190,26 @@ def test_split_is_signed_against_the_data(tmp_path, capsys):
     assert values == pytest.approx([-50.0, -50.0, 50.0, 50.0], abs=0.01)
 
 
+def test_split_slew_is_the_growth_before_sae(tmp_path, capsys):
+    waves = tmp_path / "split.waves"
+    pattern = split_waves(waves, 1.20, 1.15)
+    rows = waves.read_text().splitlines()
+    # dlb of every bit falls at 100 mV/ns from 1.20 V from 20 ns on, so the
+    # split at SAE (about 21 ns, between the 0.1 ns samples) is near 100 mV,
+    # growing at 100 mV/ns
+    changed = [rows[0]]
+    for line in rows[1:]:
+        values = [float(value) for value in line.split()]
+        level = 1.20 - max(0.0, values[0] - 20e-9) * 1e8
+        values[4::2] = [level] * 4
+        changed.append(" ".join(f"{value:.6e}" for value in values))
+    waves.write_text("\n".join(changed) + "\n")
+    assert run("split", "--pattern", pattern, "--waves", waves) == 0
+    found = figures(capsys)
+    assert sorted(found["split_mv"]) == pytest.approx([-100.0, -100.0, 100.0, 100.0], abs=6)
+    assert sorted(found["split_slew_mv_ns"]) == pytest.approx([-100.0, -100.0, 100.0, 100.0], abs=0.5)
+
+
 def test_split_wrong_way_is_negative(tmp_path, capsys):
     waves = tmp_path / "split.waves"
     pattern = split_waves(waves, 1.15, 1.20)

@@ -28,6 +28,7 @@ BREAK_PITCH_NS = 0.08
 BREAK_STEP_MV = 1
 
 RETENTION_NS = 1000.0
+WAKE_NS = 200.0
 
 INPUTS = ["rst_n", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["speed", "stby"]
 
@@ -151,12 +152,16 @@ def retention_words(seed=SEED):
     raise RuntimeError("no retention words found")
 
 
-def retention_cycles():
-    """Write 16 words, one idle cycle for the standby entry, read them back."""
+def retention_cycles(seed=SEED):
+    """Read the 16 preset words held through the standby at the start, write 16
+    others, one idle cycle for the standby entry, read them back."""
+    cells = preset_cells(seed)
     words = retention_words()
+    preset = [("R", address_of(row, row % 4), sum(cells[(row, bit * 4 + row % 4)] << bit for bit in range(BITS)))
+              for row in range(ROWS)]
     writes = [("W", address_of(row, row % 4), words[row]) for row in range(ROWS)]
     reads = [("R", address_of(row, row % 4), words[row]) for row in range(ROWS)]
-    return writes + [("N", 0, 0)] + reads, ROWS
+    return preset + writes + [("N", 0, 0)] + reads, 2 * ROWS
 
 
 def expected(cycles, start, seed=SEED):
@@ -181,8 +186,9 @@ def expected(cycles, start, seed=SEED):
 
 class Bench:
     def __init__(self, name, period_ns, speed, cycles, start_q=0, stby=0, stop_clock=False, tail_ns=0.0,
-                 changes=(), window=False, standby=None, high_only=False):
+                 changes=(), window=False, standby=None, high_only=False, wake_ns=None):
         self.name = name
+        self.wake = wake_ns
         self.standby = standby
         self.high_only = high_only
         self.changes = changes
@@ -197,6 +203,8 @@ class Bench:
         self.first_edge = 2 * period_ns if not stop_clock else 0.0
         if speed == 0 and not stop_clock:
             self.first_edge = max(self.first_edge, SPEED_CHANGE_NS + BIAS_SETTLE_NS)
+        if wake_ns is not None:
+            self.first_edge = max(self.first_edge, wake_ns + EDGE_NS + BIAS_SETTLE_NS)
 
     def pause(self):
         """Stopped-clock time added before the cycle after the standby's idle cycle."""
@@ -242,6 +250,10 @@ class Bench:
         # the macro. The first access waits the bias settling time.
         if pin == "speed" and self.speed == 0 and not self.stop_clock:
             points = [(0.0, 1), (SPEED_CHANGE_NS, 1), (SPEED_CHANGE_NS + EDGE_NS, 0)]
+        # Start in standby, so that the operating point holds the cells on the
+        # footer's settled source, and leave it a wake length later.
+        if pin == "stby" and self.wake is not None:
+            points = [(0.0, 1), (self.wake, 1), (self.wake + EDGE_NS, 0)]
         release = self.first_edge - 0.75 * self.period if not self.stop_clock else 1.0
         if pin == "rst_n":
             points += [(release, 0), (release + EDGE_NS, 1)]
@@ -303,7 +315,7 @@ class Bench:
             if operation != "R":
                 continue
             start, stop = BREAK_WINDOWS_NS[self.speed_at(index)]
-            edge = self.first_edge + index * self.period
+            edge = self.edge(index)
             if edge + start <= points[-1][0]:
                 raise ValueError(f"{self.name}: latch windows overlap at cycle {index}")
             points += [(edge + time, level) for time, level in window_corners(start, stop)]
@@ -437,7 +449,8 @@ def benches():
         Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0, high_only=True),
         Bench("mode_change", 40.0, 1, mode[0], start_q=0, changes=mode[1]),
         Bench("setup_hold", 10.0, 1, window[1], start_q=window[0], window=True),
-        Bench("retention", 10.0, 1, retention, start_q=0, standby=(idle, RETENTION_NS)),
+        Bench("retention", 10.0, 1, retention, start_q=0, standby=(idle, RETENTION_NS), high_only=True,
+              wake_ns=WAKE_NS),
     ]
 
 

@@ -272,8 +272,13 @@ def path_times(columns, edges, index, vdd):
     return times
 
 
+SLEW_WINDOW = 0.2e-9
+
+
 def split_values(columns, settings, cycles):
-    """Data-line split at SAE rising on every read, signed against the expected data."""
+    """Data-line split at SAE rising on every read, signed against the expected
+    data, and its slew: the split's growth per second over SLEW_WINDOW before SAE,
+    interpolated between the solver's points."""
     period, first = settings["period"], settings["first_edge"]
     bits, vdd = int(settings["bits"]), settings["vdd"]
     time = columns["time"]
@@ -288,10 +293,13 @@ def split_values(columns, settings, cycles):
         if not sae:
             raise MeasureError(f"SAE does not rise in read {index}")
         for bit in range(bits):
-            difference = (value_at(time, columns[f"dl{bit}"], sae[0])
-                          - value_at(time, columns[f"dlb{bit}"], sae[0]))
+            def difference(moment):
+                return (value_at(time, columns[f"dl{bit}"], moment)
+                        - value_at(time, columns[f"dlb{bit}"], moment))
             sign = 1 if expect[bits - 1 - bit] == "1" else -1
-            splits.append((sign * difference, index, bit))
+            # how fast the split still grows at SAE, over the SLEW_WINDOW before it
+            slew = (difference(sae[0]) - difference(sae[0] - SLEW_WINDOW)) / SLEW_WINDOW
+            splits.append((sign * difference(sae[0]), index, bit, sign * slew))
     if not splits:
         raise MeasureError("no reads in the pattern")
     return splits
@@ -402,8 +410,9 @@ def command_split(arguments):
     if arguments.cells:
         check_cells(read_prints(arguments.cells), settings["vdd"])
     splits = split_values(columns, settings, cycles)
-    for value, index, bit in splits:
+    for value, index, bit, slew in splits:
         print(f"split_mv = {value * 1e3:.3f}")
+        print(f"split_slew_mv_ns = {slew * 1e-6:.3f}")
     return 0
 
 
