@@ -82,21 +82,22 @@ xmbn sw speed rd vss sg13_lv_nmos w=0.6u l=0.13u
 xmbp sw speed_b rd vdd sg13_lv_pmos w=0.9u l=0.13u
 
 * latch clock, low-power mode
-* SAE through four inverters at L 0.5 um, selected when the bypass opens,
-* fires the latch about 0.95 ns after SAE at tt and 1.25 ns at ss_cold, when
-* the collectors at a quarter of the current carry about 170 mV for 40 mV in.
-* Gates track the chain's cells over the corners; a 47 kOhm rhigh into 17 fF
-* did not, taking 2.2 ns at ss_cold against 1.4 ns at tt (doc/failures.md).
-xml1n l1 sd vss vss sg13_lv_nmos w=0.3u l=0.5u
-xml1p l1 sd vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+* SAE through four inverters, three of them at L 0.5 um, selected when the
+* bypass opens, fires the latch about 0.83 ns after SAE at tt and 1.11 ns at
+* ss_cold, when the collectors at a quarter of the current carry about 150 mV
+* for 40 mV in. Gates track the chain's cells over the corners; a 47 kOhm
+* rhigh into 17 fF did not, taking 2.2 ns at ss_cold against 1.4 ns at tt.
+* The first stage is minimum size, so that it hardly loads sd in fast mode.
+xml1n l1 sd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xml1p l1 sd vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xml2n l2 l1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 xml2p l2 l1 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
 xml3n l3 l2 vss vss sg13_lv_nmos w=0.3u l=0.5u
 xml3p l3 l2 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
 xml4n ld l3 vss vss sg13_lv_nmos w=0.3u l=0.5u
 xml4p ld l3 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
-xmcn ld speed_b rd vss sg13_lv_nmos w=0.6u l=0.13u
-xmcp ld speed rd vdd sg13_lv_pmos w=0.9u l=0.13u
+xmcn ld speed_b rd vss sg13_lv_nmos w=0.3u l=0.13u
+xmcp ld speed rd vdd sg13_lv_pmos w=0.45u l=0.13u
 
 * latch clock driver
 xmd3 clk_b rd vss vss sg13_lv_nmos w=0.3u l=0.13u
