@@ -19,7 +19,7 @@ Run the crossings as follows:
 
 The target runs `scripts/crossings/run_crossings.py`, which calls `signoff sim` on `scripts/crossings/crossings.toml` for bias_loop, bias_startup and offset (with `--samples 0`) on 2 cores, prints each bench's figures at each crossing, and exits with 1 if a bench misses a row or gives no value. The configuration holds the four crossings, the three benches and the specification's rows bias_stability and bias_startup. It lies outside `signoff/`, so CI does not run it, and `make test` does not call it. The runs are left in `build/crossings/`.
 
-The run recorded here was made at commit c5f0579 and took 47 s on 2 cores.
+The run recorded here was made on the rebuilt sense path with its shared bias, at commit 5d30c5d.
 
 ## Results
 
@@ -27,28 +27,28 @@ bias_loop breaks the loop at the tail gate. The specification's bias_stability r
 
 | Crossing | Phase margin, fast (deg) | Phase margin, low-power (deg) | Crossover, fast (MHz) | Crossover, low-power (MHz) | Loop gain at 1 kHz, fast and low-power (dB) |
 |---|---|---|---|---|---|
-| ss_hot_low | 98.85 | 85.33 | 14.4 | 12.2 | 14.2, 35.6 |
-| ff_hot_low | 83.20 | 78.96 | 32.4 | 19.2 | 21.3, 35.6 |
-| ff_hot_passives_wcs | 76.05 | 80.44 | 32.1 | 15.2 | 34.6, 37.7 |
-| ss_cold_passives_bcs | 99.03 | 90.30 | 14.2 | 12.4 | 17.7, 33.6 |
+| ss_hot_low | 97.82 | 73.06 | 9.5 | 9.3 | 10.4, 34.9 |
+| ff_hot_low | 68.98 | 61.35 | 20.4 | 13.3 | 19.5, 35.1 |
+| ff_hot_passives_wcs | 58.73 | 63.79 | 21.0 | 11.1 | 34.0, 37.2 |
+| ss_cold_passives_bcs | 107.7 | 82.22 | 8.5 | 9.4 | 8.7, 32.7 |
 
 bias_startup times the tail current of four columns to within 5 % of its final value. The specification's bias_startup row asks for 100 ns after each event.
 
 | Crossing | Supply ramp (ns) | Standby release (ns) | Fast to low-power (ns) | Low-power to fast (ns) |
 |---|---|---|---|---|
-| ss_hot_low | 85.50 | 45.58 | 66.13 | 57.83 |
-| ff_hot_low | 59.50 | 24.91 | 51.83 | 43.40 |
-| ff_hot_passives_wcs | 49.17 | 35.44 | 58.24 | 49.56 |
-| ss_cold_passives_bcs | 58.76 | 43.72 | 58.80 | 56.31 |
+| ss_hot_low | 88.50 | 54.88 | 60.62 | 63.04 |
+| ff_hot_low | 70.50 | 42.38 | 26.55 | 45.08 |
+| ff_hot_passives_wcs | 68.33 | 50.68 | 31.57 | 50.35 |
+| ss_cold_passives_bcs | 68.39 | 47.39 | 60.50 | 63.15 |
 
-offset runs the sense slice with a ramp on the data lines. Without mismatch the offset only shows that the latch decides and that the ramp search works, so no row judges it here. The gain is that of the pair and its loads.
+offset runs the sense slice with a ramp on the data lines. Without mismatch the offset only shows that the latch decides and that the ramp search works, so no row judges it here. The gain is the bench's gain_fast and gain_lp, taken as the latch clock rises, since the tail stops once the latch decides.
 
 | Crossing | offset_fast_mv | offset_lp_mv | gain_fast | gain_lp |
 |---|---|---|---|---|
-| ss_hot_low | 0.3236 | -0.0759 | 4.25 | 5.21 |
-| ff_hot_low | 0.1732 | 0.3238 | 4.82 | 5.65 |
-| ff_hot_passives_wcs | 0.5721 | 0.3231 | 4.96 | 5.85 |
-| ss_cold_passives_bcs | 0.0741 | 0.0743 | 4.93 | 5.61 |
+| ss_hot_low | 0.675 | 0.578 | 0.261 | 0.584 |
+| ff_hot_low | 1.315 | 0.569 | 0.281 | 0.605 |
+| ff_hot_passives_wcs | 2.557 | 1.061 | 0.299 | 0.662 |
+| ss_cold_passives_bcs | 0.578 | 0.180 | 0.456 | 1.000 |
 
 ## Open
 

@@ -23,7 +23,7 @@ Q is specified into the D pin of an sg13g2_dfrbp_1 flip-flop and 10 fF of wire. 
 
 ## Operation
 
-The input register is a bank of kit latches that are transparent while CLK is low, so the address is decoded during the low phase. When CLK rises, the latches hold, the selected word line opens one gate later, and the selected cell discharges one line of its data-line pair. A tapped chain of the kit's delay cells raises the sense enable (SAE), which closes a switch above each of the four pairs' tails, so the pairs carry their full current within about 0.1 ns. The collector split drives a clocked CMOS latch, fired from SAE through a few gates in fast mode and through a longer RC delay in low-power mode, and the latch sets or resets the SR latch that drives Q. Each tail switches off as soon as its latch has decided. When CLK falls, the word line and SAE fall, and the bit lines and data lines are precharged again from a delayed copy of the falling edge, once the word line has closed. A write drives one data line of each group low through the mux while CLK is high.
+The input register is a bank of kit latches that are transparent while CLK is low, so the address is decoded during the low phase. When CLK rises, the latches hold, the selected word line opens one gate later, and the selected cell discharges one line of its data-line pair. A tapped chain of the kit's delay cells raises the sense enable (SAE), which closes a switch above each of the four pairs' tails, so the pairs carry their full current within about 0.1 ns. The collector split drives a clocked CMOS latch, fired from SAE through a few gates in fast mode and through four slower ones in low-power mode, and the latch sets or resets the SR latch that drives Q. Each tail switches off as soon as its latch has decided. When CLK falls, the word line and SAE fall, and the bit lines and data lines are precharged again from a delayed copy of the falling edge, once the word line has closed. A write drives one data line of each group low through the mux while CLK is high.
 
 A cycle with CE low does nothing, and Q holds. Write and read cycles can follow each other in any order.
 

@@ -344,9 +344,10 @@ The schematic budget for access_lp is 4.0 ns at ss_cold. The controller raises S
 | Attempt | Change (schematic, low-power column_sae_q) | SAE to Q, ss_cold / tt / ff_hot |
 |---|---|---|
 | 1 | MIM capacitor from the RC node to an NMOS switch to VSS, on in low-power mode, in place of the transmission gate | 3.27 / 1.78 / 1.07 ns. The switch conducts at every corner, but the RC itself (about 71 kOhm into 25 fF at ss_cold) is then slower still. Not adopted. |
-| 2 | No resistor: SAE through four inverters at L 0.5 um (0.3 and 0.45 um wide), selected by a transmission gate beside the fast-mode bypass | 1.59 / 1.17 / 0.97 ns; the latch clock rises 0.95 ns after SAE at tt and 1.25 ns at ss_cold, with about 170 mV on the collectors. Offset over six samples: 1.25 mV low-power and 2.12 mV fast at ff_hot, 1.21 and 1.80 mV at tt (`signoff sim offset --schematic --samples 6`). Adopted. |
+| 2 | No resistor: SAE through four inverters at L 0.5 um (0.3 and 0.45 um wide), selected by a transmission gate beside the fast-mode bypass | 1.59 / 1.17 / 0.97 ns; the latch clock rises 0.95 ns after SAE at tt and 1.25 ns at ss_cold, with about 170 mV on the collectors. Offset over six samples: 1.25 mV low-power and 2.12 mV fast at ff_hot, 1.21 and 1.80 mV at tt (`signoff sim offset --schematic --samples 6`). But the first inverter's gate on sd slowed the fast-mode clock: fast SAE to Q 0.633 ns at tt and 1.017 ns at ss_cold against 0.607 and 0.957 ns before. |
+| 3 | As 2, with a minimum-size first stage (0.15/0.13 um) and the select gate at 0.3 and 0.45 um | 1.46 / 1.06 / 0.86 ns, the latch clock 0.83 ns after SAE at tt and 1.11 ns at ss_cold, with about 150 mV on the collectors; fast SAE to Q 0.599 ns at tt and 0.943 ns at ss_cold. Offset over six samples: 1.50 mV low-power and 2.47 mV fast at ff_hot, 1.48 and 1.91 mV at tt. Adopted. |
 
-The layout script draws the new devices in the latch-clock stage without edits: the column is 199.3 x 52.4 um, DRC clean and LVS matched (`signoff run signoff/sense_column.toml --only drc,lvs,pex`). On the extracted column the low-power SAE to Q is 2.36 ns at tt, 3.34 ns at ss_cold and 1.86 ns at ff_hot with the same copy of the bench.
+The layout script draws the new devices in the latch-clock stage without edits: the column is 199.0 x 52.4 um, DRC clean and LVS matched (`signoff run signoff/sense_column.toml --only drc,lvs,pex`). With attempt 2 the extracted column gave a low-power SAE to Q of 2.36 ns at tt, 3.34 ns at ss_cold and 1.86 ns at ff_hot with the same copy of the bench.
 
 ## Retention reads without their breakpoints
 
