@@ -86,10 +86,10 @@ set wr_singlescale
 * Each decision is read 4.0 ns after SAE rises in fast mode and 9.5 ns
 * after in low-power mode, where SAE is high for 12 ns of a 24 ns cycle: at
 * ss_cold the drawn column's latch was still near its balance point 5.5 ns
-* after SAE for inputs within 0.5 mV of the offset. The low-power latch
-* clock falls some 3.5 ns after SAE at ss_cold, and with 4 ns of SAE low
-* the collectors still carried the last decision's reset kick at the next
-* SAE, so the ramp's decisions followed each other over several mV.
+* after SAE for inputs within 0.5 mV of the offset. The RC latch clock of
+* that column fell some 3.5 ns after SAE at ss_cold, and with 4 ns of SAE
+* low the collectors still carried the last decision's reset kick at the
+* next SAE, so the ramp's decisions followed each other over several mV.
 let mode = 0
 while mode < 2
   if mode = 0

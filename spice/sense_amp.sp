@@ -82,11 +82,11 @@ xmbn sw speed rd vss sg13_lv_nmos w=0.6u l=0.13u
 xmbp sw speed_b rd vdd sg13_lv_pmos w=0.9u l=0.13u
 
 * latch clock, low-power mode
-* SAE through four inverters, three of them at L 0.5 um, selected when the
-* bypass opens, fires the latch about 0.83 ns after SAE at tt and 1.11 ns at
-* ss_cold, when the collectors at a quarter of the current carry about 150 mV
-* for 40 mV in. Gates track the chain's cells over the corners; a 47 kOhm
-* rhigh into 17 fF did not, taking 2.2 ns at ss_cold against 1.4 ns at tt.
+* SAE through four inverters, the last three at L 0.5 um, selected when the
+* bypass opens, fires the latch 0.83 ns after SAE at tt and 1.11 ns at
+* ss_cold, with the collectors at 60 to 70 % of their settled split for 40 mV
+* in, but 0.63 ns after SAE at fs_cold with 45 %, where the fast NMOS outrun
+* the cold collectors. A 47 kOhm rhigh into 17 fF took 2.2 ns at ss_cold.
 * The first stage is minimum size, so that it hardly loads sd in fast mode.
 xml1n l1 sd vss vss sg13_lv_nmos w=0.15u l=0.13u
 xml1p l1 sd vdd vdd sg13_lv_pmos w=0.15u l=0.13u
