@@ -243,3 +243,40 @@ Before the rebuilt sense path went into the macro, it was reviewed by a reviewer
      - The figures did not describe the macro on main.
      - The footer was merged onto the rebuilt sense path, and the standby and retention benches were rerun after the merge.
      - ``standby`` at ff_hot and ``retention`` at fs_cold and sf_hot.
+
+The low-power latch clock was then rebuilt from gates in place of the rhigh RC, which took 2.2 ns at ss_cold (doc/failures.md, low-power latch clock slow at ss_cold). A reviewer who had no part in it read the change at commit 356427e, with low-power and fast copies of column_sae_q on the schematic at every corner, a copy whose latch never fires for the settled collector split, and six-sample offset runs, on one core. The reviewer found sound the gain at the clock at tt, ss_cold, ff_hot and sf_hot, and the two transmission gates onto rd around a SPEED change (rd peaked at 0.095 V and clk at 6 mV, with correct reads after). Not reviewed: 30-sample offsets, the extracted column beyond SAE to Q, the macro benches and the supply current of the new gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - At fs_cold the low-power clock fires 0.73 ns after SAE, with the collectors at 137 mV, 54 % of their settled 255 mV, against 68 to 77 % at the other corners; offset_lp over six samples was 2.05 mV at fs_cold against 1.21 mV at tt. The same netlist with the slow stages at L 0.7 um gave 1.22 mV at fs_cold but 2.04 ns of low-power SAE to Q at ss_cold.
+     - offset_lp keeps less margin at fs_cold.
+     - Not fixed. With the minimum-size first stage of row 41 the clock fires 0.63 ns after SAE at fs_cold with 45 % of the settled split (schematic, commit 5d30c5d). A delay that tracks the collectors (an rppd into a gate load, or a replica half-pair) is the reviewer's suggestion.
+     - ``offset`` at fs_cold with 30 samples; ``lp_clock_tracking`` in ``signoff/pending``.
+   * - 41
+     - The first slow inverter's gate on sd slowed the fast-mode clock: schematic fast SAE to Q 0.634 ns at tt, 1.017 ns at ss_cold and 0.514 ns at fs_cold against 0.607, 0.954 and 0.482 ns before the change.
+     - Fast access and sae_to_q lose 30 to 60 ps.
+     - The first stage is now minimum size (0.15/0.13 um) and the select gate 0.3 and 0.45 um: 0.599 ns at tt, 0.943 ns at ss_cold and 0.437 ns at ff_hot (commit 5d30c5d).
+     - ``column_sae_q`` on the schematic and extracted; ``march_fast``.
+   * - 42
+     - The netlist's comment claimed about 170 mV on the collectors at the clock at every corner; fs_cold gave 137 mV and sf_hot 197 mV.
+     - Misleading comment.
+     - The comment now gives the clock's timing and the share of the settled split at tt, ss_cold and fs_cold.
+     - Read in spice/sense_amp.sp.
+   * - 43
+     - The offset bench's comment gave the low-power clock's fall as 3.5 ns after SAE at ss_cold, true only of the RC on the first drawn column.
+     - Misleading comment.
+     - The comment now names that column's RC clock as the reason for the 24 ns cycle.
+     - Read in benches/offset.sp.
+   * - 44
+     - The plan gives the low-power series segment as three times R_L with a gain near 5; the netlist has 3.6 times R_L and the settled low-power gain is 5.7 to 6.9.
+     - A difference between plan and netlist.
+     - Kept: the netlist's comment gives the reason, the gain held at a quarter of the current.
+     - Read in spice/sense_amp.sp.
