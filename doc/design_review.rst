@@ -236,8 +236,8 @@ Before the rebuilt sense path went into the macro, it was reviewed by a reviewer
    * - 38
      - The retention bench's 1 us of standby lets the cells' source rise only by leakage, to 45 mV at sf_hot and about 0 V at fs_cold, against 0.33 and 0.27 V when settled, so retention_reads does not test the raised source.
      - The row gives false confidence for the corners it names.
-     - Not fixed. The bench should start in standby from an operating point with only the high cell nodes preset, release STBY and read the words back, and print the source level at release.
-     - ``retention_source_level`` in ``signoff/pending``.
+     - The bench now starts in standby from the operating point with only the high cell nodes preset, leaves it after 200 ns and reads the 16 preset words, then writes, waits 1 us in standby and reads as before. It prints the source level at the start, 0.339 V at sf_hot on the schematic, and the 16 reads after the pause now get their breakpoints (doc/failures.md, retention reads without their breakpoints).
+     - ``retention`` at fs_cold and sf_hot; 384 bits, 0 wrong at sf_hot on the schematic (a copy of the bench at commit 356427e).
    * - 39
      - The footer was built on the old sense path, so its standby shares and retention figures were taken with a private bias in each column.
      - The figures did not describe the macro on main.
