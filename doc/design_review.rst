@@ -258,7 +258,7 @@ The low-power latch clock was then rebuilt from gates in place of the rhigh RC, 
    * - 40
      - At fs_cold the low-power clock fires 0.73 ns after SAE, with the collectors at 137 mV, 54 % of their settled 255 mV, against 68 to 77 % at the other corners; offset_lp over six samples was 2.05 mV at fs_cold against 1.21 mV at tt. The same netlist with the slow stages at L 0.7 um gave 1.22 mV at fs_cold but 2.04 ns of low-power SAE to Q at ss_cold.
      - offset_lp keeps less margin at fs_cold.
-     - Not fixed. With the minimum-size first stage of row 41 the clock fires 0.63 ns after SAE at fs_cold with 45 % of the settled split (schematic, commit 5d30c5d). A delay that tracks the collectors (an rppd into a gate load, or a replica half-pair) is the reviewer's suggestion.
+     - Not fixed. With the minimum-size first stage of row 41 the clock fires 0.63 ns after SAE at fs_cold with 45 % of the settled split (schematic, commit 5d30c5d). A delay that tracks the collectors (an rppd into a gate load, or a replica half-pair) is the reviewer's suggestion. The 30-sample offset at fs_cold confirmed the finding: 5.66 mV low-power and 3.81 mV fast on the schematic (29 samples), 3.49 and 2.68 mV on the extracted column.
      - ``offset`` at fs_cold with 30 samples; ``lp_clock_tracking`` in ``signoff/pending``.
    * - 41
      - The first slow inverter's gate on sd slowed the fast-mode clock: schematic fast SAE to Q 0.634 ns at tt, 1.017 ns at ss_cold and 0.514 ns at fs_cold against 0.607, 0.954 and 0.482 ns before the change.

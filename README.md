@@ -190,14 +190,14 @@ Build and check the column as follows:
 |---|---|
 | KLayout DRC (signoff) | no violation |
 | LVS (signoff) | circuits match; the 5 fF data-line estimates left the schematic, since ideal capacitors fail LVS |
-| Size | 196.1 x 51.8 um (10,281 um2) |
-| Extracted wiring capacitance | 580 fF (data lines 49 and 50 fF, collectors 46 and 44 fF with 26.5 fF between them, emitter 35 fF, latch outputs 20 and 22 fF, latch clock 18 fF, bias line 2.5 fF) |
+| Size | 199.0 x 52.4 um (10,429 um2) |
+| Extracted wiring capacitance | 596 fF (data lines 49 and 50 fF, collectors 47 and 44 fF, emitter 35 fF, latch outputs 20 and 22 fF, latch clock 18 fF, bias line 2.5 fF), each coupling capacitor counted on both its nets |
 | LU.b (own script) | farthest N+ point 11.3 um from a tie |
 | Wide-metal spacing (own script) | no violation on Metal1 to Metal5, no TopMetal2 |
-| SAE to Q, schematic | 0.593 ns at tt, 0.945 ns at ss_cold, 0.429 ns at ff_hot |
-| SAE to Q, extracted | 1.325 ns at tt, 2.213 ns at ss_cold, 0.913 ns at ff_hot |
+| SAE to Q, schematic | 0.599 ns at tt, 0.943 ns at ss_cold, 0.437 ns at ff_hot |
+| SAE to Q, extracted | 1.417 ns at tt, 2.309 ns at ss_cold, 0.980 ns at ff_hot |
 
-The size, DRC, LVS and rule figures are from `make layout extracted rules` and `signoff run signoff/sense_column.toml --only drc,lvs` at commit 0832435, the wiring from Magic's netlist at commit 36eae83, the extracted SAE to Q from `signoff sim signoff/sense_column.toml column_sae_q` at commit 13168a4, and the schematic SAE to Q from the same with `--schematic` at commit 0832435. The present script draws the rebuilt sense path without the tail bias, which now sits beside the four columns and is simulated from its schematic. The extracted column reads correctly but is more than twice as slow as the schematic: its latch clock comes 1.03 ns after SAE at tt against 0.36 ns, because each small inverter of the clock chain drives 5 to 7 fF of channel wiring and rd 15 fF, and the collectors share 26.5 fF. The compact hand-drawn column is the fix; SAE to Q is listed in `signoff/pending`.
+The size, DRC, LVS, rule and wiring figures are from `make layout extracted rules` and `signoff run signoff/sense_column.toml --only drc,lvs,pex` at commit 5d30c5d, with the wiring summed from Magic's netlist, and both SAE to Q rows from `signoff sim signoff/sense_column.toml column_sae_q`, with and without `--schematic`, at the same commit. The low-power latch clock's gates lengthened the column by 3 um and moved the channel's tracks, so the extracted SAE to Q rose by about 0.09 ns although the schematic's fell. The present script draws the rebuilt sense path without the tail bias, which now sits beside the four columns and is simulated from its schematic. The extracted column reads correctly but is more than twice as slow as the schematic: its latch clock comes 1.03 ns after SAE at tt against 0.36 ns, because each small inverter of the clock chain drives 5 to 7 fF of channel wiring and rd 15 fF, and the collectors share 26.5 fF. The compact hand-drawn column is the fix; SAE to Q is listed in `signoff/pending`.
 
 `make picture` redraws doc/sense_column.png from the GDS with the klayout package.
 

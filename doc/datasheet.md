@@ -85,7 +85,7 @@ The controller's input latches and delay cells leak most. The footer has cut the
 
 | Block | Size | Source |
 |---|---|---|
-| Sense column, one of four | 196.1 x 51.8 um (10,281 um2) | drawn, DRC clean, LVS matched |
+| Sense column, one of four | 199.0 x 52.4 um (10,429 um2) | drawn, DRC clean, LVS matched |
 | Controller | 754.8 um2 of kit cells (45 cells) on a 61.2 x 61.2 um core | placed and routed by the stock OpenROAD flow |
 
 ![Drawn sense column](sense_column.png)

@@ -352,3 +352,9 @@ The layout script draws the new devices in the latch-clock stage without edits: 
 ## Retention reads without their breakpoints
 
 The breakpoint windows of every macro bench were placed at the first clock edge plus the cycle count times the period. The retention bench stops the clock for its 1 us of standby, so its 16 reads after the standby fell 1.1 us later than their windows, which lay over the writes and the idle cycle instead (benches/stim/retention.stim of commit 76e4273). The test of the windows made the same sum, so it passed. The windows now follow each cycle's own clock edge (`Bench.edge`), and a new test checks every window against the rising edges of the generated clock source itself.
+
+## Low-power offset at fs_cold after the gate clock
+
+With the gate-chain clock (attempt 3 above), the offset bench on the schematic at fs_cold gave sigmas of 3.81 mV in fast mode and 5.66 mV in low-power mode over 29 samples, against 3 mV on the schematic and the 4 mV row (`signoff sim offset --corner fs_cold --samples 30 --schematic`, commit 5d30c5d). The other schematic corners gave 2.55 to 3.78 mV fast and 2.58 to 3.26 mV low-power. On the extracted column, whose wiring slows the clock, fs_cold gave 2.68 and 3.49 mV over 30 samples, and the worst corner was ff_hot with 3.11 and 3.98 mV (`signoff sim offset --samples 30`, commit d91cc6c). The cause is finding 40 of the design review: at fs_cold (1.32 V, -40 C) the fast NMOS fire the clock 0.63 ns after SAE, while the cold collectors carry only 45 % of their settled split, against 61 to 71 % at the other corners. The review's variant with the slow stages at L 0.7 um gave 1.22 mV low-power at fs_cold over six samples, but 2.04 ns of low-power SAE to Q at ss_cold, over the access budget. Not fixed: a clock delay set by an rppd, the loads' own resistor, into a gate load, which tracks the collectors' time constant, is the next attempt.
+
+Sample 17 of that run gave no value: its operating point failed with a singular matrix at the load node ma, then dynamic gmin, true gmin and source stepping failed, and so did ngspice's transient start. The other 149 schematic runs and all 150 extracted runs found their operating points. The cause was not looked into.
