@@ -48,19 +48,25 @@ The rows that the logic, flow, setup and hold and mode-change benches judge did 
 
 ### Sense path budgets on the schematic
 
+The sense-path issue set budgets for the schematic, which leave the layout its share. The figures below are from `signoff sim --schematic` runs of single benches at commit 5d30c5d (the circuit of this version; later commits change comments and documents only), with the decoder, array and footer from their schematics and their wire estimates, the controller as routed and the column from its schematic. The schematic data line carries the devices' own capacitance and the 8 fF bit-line wire estimate, the items of the plan's 45 fF.
+
 | Budget | Target | Schematic | Run |
 |---|---|---|---|
-| access_fast at ss_cold | 1.9 ns | 1.896 ns, before the last latch changes added about 0.09 ns | march_fast, commit 6345eae |
-| SAE to Q at tt | 0.5 ns | 0.593 ns | column_sae_q, commit 0832435 |
-| SAE to Q at ss_cold | 0.8 ns | 0.945 ns | column_sae_q, commit 0832435 |
-| access_lp at ss_cold | 4.0 ns | not measured | |
-| split at ss_cold and sf_hot, 45 fF | 50 mV | not run on the schematic | |
-| offset sigma, both modes, every corner | 3 mV | 2.8 mV fast and 2.1 mV low-power at ff_hot, 6 samples | offset, design runs |
-| supply_current at tt | 0.45 mA | 0.293 mA | idd_read, commit 6345eae |
-| idd_lp at tt | 0.1 mA | not run on the schematic (0.125 mA extracted) | |
-| standby at ff_hot | 0.8 uA | not met: 1.022 uA before the bias was shared, 1.147 uA extracted now | standby |
+| access_fast at ss_cold | 1.9 ns | 1.920 ns, missed (sf_hot 1.627, tt 1.281, fs_cold 1.012, ff_hot 0.972) | march_fast, every corner |
+| SAE to Q at tt | 0.5 ns | 0.599 ns, missed | column_sae_q (sense_column.toml) |
+| SAE to Q at ss_cold | 0.8 ns | 0.943 ns, missed | column_sae_q |
+| access_lp at ss_cold | 4.0 ns | 3.506 ns, met (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | march_lp, every corner |
+| split at ss_cold and sf_hot, 45 fF | 50 mV | 147.2 mV at ss_cold, met, 3 samples; sf_hot not run in this version | split |
+| offset sigma, both modes, every corner, 30 samples | 3 mV | missed: fast 3.78 mV at ff_hot, 3.81 at fs_cold, 3.11 at tt, 2.86 at sf_hot, 2.55 at ss_cold; low-power 5.66 mV at fs_cold, 3.26 at ff_hot, 3.24 at tt, 2.96 at ss_cold, 2.58 at sf_hot; 149 of 150 runs gave a value (fs_cold sample 17 lost its operating point) | offset |
+| supply_current at tt | 0.45 mA | 0.306 mA, met | idd_read |
+| idd_lp at tt | 0.1 mA | 0.088 mA, met | idd_lp |
+| march_fast and march_lp, bit errors | 0 | 0 of 384 at every corner in both, met | march_fast, march_lp |
+| setup_hold at ss_cold and fs_cold | 0 | 0 of 288 at both, met | setup_hold |
+| mode_change at sf_hot | 0 | 0 of 272, met | mode_change |
+| retention at fs_cold and sf_hot | 0 | not run on the schematic of this version; 0 of 384 at sf_hot on a copy of the bench at commit 356427e | retention |
+| standby at ff_hot | 0.8 uA | 1.183 uA, missed: controller 0.503, columns and bias 0.389, array 0.162, decoder 0.128 uA, source at 0.270 V | standby |
 
-The budgets still open are in `signoff/pending` (schematic_budgets, standby_schematic_budget), and doc/failures.md has the attempts.
+The budgets still missed are in `signoff/pending` (schematic_budgets, standby_schematic_budget, lp_clock_tracking) with their attempts in doc/failures.md. The low-power offset at fs_cold comes from the low-power latch clock, which fires early there (design review, row 40).
 
 ### Offset budget
 
@@ -73,6 +79,8 @@ Runs at ff_hot with the mismatch of some devices turned off (mm_ok=0 on copies o
 | everything but the sense latch's devices | | 0.3 |
 
 The sense latch dominates, through the mismatch of its inner resets, which skews the start of the two sides' discharge. Larger input and cross-coupled pairs did not help, larger inner resets and a sharper clock did (doc/failures.md, sense offset over its schematic budget at ff_hot).
+
+These runs need care. A device with mm_ok=0 takes no draw, so every device after it in the netlist takes another device's draw, and each row above is a different set of samples, not the same samples with some terms removed. Sample 19 at tt of this version shows it: 9.57 mV fast with every device drawn, 0.32 mV with the sense amplifier's MOS devices matched, but also -3.68 mV with only the two load switches matched. The table is therefore a rough split, and a budget by terms from paired runs has not been made (doc/failures.md, offset split by mm_ok runs).
 
 ## Setting up
 

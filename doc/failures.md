@@ -358,3 +358,7 @@ The breakpoint windows of every macro bench were placed at the first clock edge 
 With the gate-chain clock (attempt 3 above), the offset bench on the schematic at fs_cold gave sigmas of 3.81 mV in fast mode and 5.66 mV in low-power mode over 29 samples, against 3 mV on the schematic and the 4 mV row (`signoff sim offset --corner fs_cold --samples 30 --schematic`, commit 5d30c5d). The other schematic corners gave 2.55 to 3.78 mV fast and 2.58 to 3.26 mV low-power. On the extracted column, whose wiring slows the clock, fs_cold gave 2.68 and 3.49 mV over 30 samples, and the worst corner was ff_hot with 3.11 and 3.98 mV (`signoff sim offset --samples 30`, commit d91cc6c). The cause is finding 40 of the design review: at fs_cold (1.32 V, -40 C) the fast NMOS fire the clock 0.63 ns after SAE, while the cold collectors carry only 45 % of their settled split, against 61 to 71 % at the other corners. The review's variant with the slow stages at L 0.7 um gave 1.22 mV low-power at fs_cold over six samples, but 2.04 ns of low-power SAE to Q at ss_cold, over the access budget. Not fixed: a clock delay set by an rppd, the loads' own resistor, into a gate load, which tracks the collectors' time constant, is the next attempt.
 
 Sample 17 of that run gave no value: its operating point failed with a singular matrix at the load node ma, then dynamic gmin, true gmin and source stepping failed, and so did ngspice's transient start. The other 149 schematic runs and all 150 extracted runs found their operating points. The cause was not looked into.
+
+## Offset split by mm_ok runs
+
+The offset budget in the README came from runs with mm_ok=0 on groups of devices. Sample 19 of the schematic offset bench at tt (commit 5d30c5d), rerun with ngspice on copies of its netlist, gave 9.57 mV fast and 9.92 mV low-power as drawn, 0.32 and 0.32 mV with every MOS of the sense amplifier at mm_ok=0, and 0.07, 2.57, 0.82 and -3.68 mV fast with only the sense latch, only the tail and its enable, only the clock gates, or only the two load switches at mm_ok=0. Two 4 um load switches cannot move the offset by 13 mV. A device at mm_ok=0 takes no draw, so the devices after it take other draws, and such runs compare different samples. A budget by terms needs runs that keep every draw and zero one term, which were not made. The offset samples also show a heavy tail: two of the 30 draws at tt gave 9.3 and 9.6 mV, in both modes alike.
