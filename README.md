@@ -123,16 +123,16 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 
 | Bench | Circuit | Prints | Corners in sign-off | CPU of one run, this version |
 |---|---|---|---|---|
-| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 965 s at tt and 1015 s at ss_cold on the schematic before the breakpoints; not timed since |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | not timed (32 to 39 min in the last CI run) |
-| split | macro, 16 reads of preset data, mismatch | split_mv for each read | all five, 3 samples | about 10 min a sample with 40 ps breakpoints |
-| offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 49 s a sample at tt |
-| idd_read | macro, reads at 100 MHz | idd_ma | tt | 338 s |
-| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 319 s |
-| standby | macro, clock stopped, STBY high | istby_ua, each block's share, the footer's share and the array's source level | ff_hot | about 200 s |
-| retention | macro, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked | fs_cold, sf_hot | 610 to 650 s, before the bias was shared |
-| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | not timed |
-| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | not timed |
+| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 1376 to 1505 s |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 3116 to 3321 s |
+| split | macro, 16 reads of preset data, mismatch | split_mv and split_slew_mv_ns for each read | all five, 3 samples | 543 s a sample |
+| offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 53 to 63 s a sample |
+| idd_read | macro, reads at 100 MHz | idd_ma | tt | 246 s |
+| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 238 s |
+| standby | macro, clock stopped, STBY high | istby_ua, each block's share, the footer's share and the array's source level | ff_hot | 131 s |
+| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 1245 s at sf_hot (commit 356427e) |
+| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 348 to 366 s |
+| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 334 s |
 | bias_loop | shared tail bias with four tail gates, loop broken at the replica tail, both settings | phase_margin_deg | all five | under 1 s |
 | bias_startup | shared tail bias and four column tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 2 s |
 | column_sae_q | drawn sense column and the shared bias, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 3 to 8 s |
@@ -144,7 +144,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The CPU times are user time from `/usr/bin/time` around one `signoff sim` of the bench, on the extracted column unless named, while other runs shared the 8-core machine; none was taken on an idle machine. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more. The last CI run, on the old sense path, took 483 CPU-minutes against the budget of 200 (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
+The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The other benches' times are from earlier versions. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
 
 ## Model
 
