@@ -24,27 +24,28 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The march figures come from the CI run of commit d96ef01 (`.ci/run` on a clean clone with an empty HOME), the other extracted figures from `signoff sim` runs of single benches at the commit named, and the schematic figures from `signoff sim --schematic`.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 1362900 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d.
 
 | Row | Limit | Extracted column | Schematic column | Status |
 |---|---|---|---|---|
-| march_typical and march_fast, bit errors | 0 | 0 of 384 at every corner (CI run of commit d96ef01) | 0 of 384 at tt and ss_cold (commit 6345eae) | met |
-| access_fast | 2.5 ns | 3.416 ns at ss_cold (sf_hot 2.682, tt 2.132, fs_cold 1.708, ff_hot 1.537; CI run of commit d96ef01) | 1.896 ns at ss_cold, 1.253 ns at tt (commit 6345eae) | not met |
-| access_fast_stretch | 1.8 ns | 3.416 ns at ss_cold | 1.896 ns at ss_cold | missed (stretch) |
-| march_lp, bit errors | 0 | 0 of 384 at every corner (CI run of commit d96ef01) | | met |
-| access_lp | 5 ns | 6.843 ns at ss_cold (sf_hot 5.100, tt 4.381, fs_cold 3.913, ff_hot 3.072; CI run of commit d96ef01) | not run to the end | not met |
-| split | 40 mV | 50.2 mV at ss_cold (tt 83.7, ff_hot 118.7, sf_hot 65.3, fs_cold 94.6), 3 samples a corner, every run with a value (CI run of commit d96ef01) | not run on the schematic | met |
-| offset_fast, sigma | 4 mV | 2.38 mV at ff_hot (tt 1.85, ss_cold 1.53, sf_hot 2.01, fs_cold 1.97), 30 samples a corner, every run with a value, means +1.0 to +3.4 mV (CI run of commit d96ef01) | 2.8 mV at ff_hot over 6 samples | met |
-| offset_lp, sigma | 4 mV | 2.77 mV at ff_hot (tt 1.99, ss_cold 1.55, sf_hot 2.05, fs_cold 1.88), the same runs | 2.1 mV at ff_hot over 6 samples | met |
-| supply_current | 0.5 mA | 0.446 mA at tt (commit c235734) | 0.293 mA at tt (commit 6345eae) | met |
-| supply_current_lp_stretch | 0.1 mA | 0.125 mA at tt, every bit right (commit c235734) | | missed (stretch) |
-| standby_current | 1 uA | 1.147 uA at ff_hot (commit 0832435) | | not met |
+| march_typical and march_fast, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
+| access_fast | 2.5 ns | 3.453 ns at ss_cold (sf_hot 2.760, tt 2.194, fs_cold 1.745, ff_hot 1.581) | 1.920 ns at ss_cold (sf_hot 1.627, tt 1.281, fs_cold 1.012, ff_hot 0.972) | not met |
+| access_fast_stretch | 1.8 ns | 3.453 ns at ss_cold | 1.920 ns at ss_cold | missed (stretch) |
+| march_lp, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
+| access_lp | 5 ns | 5.568 ns at ss_cold (sf_hot 5.006, tt 3.889, ff_hot 3.059, fs_cold 2.978) | 3.506 ns at ss_cold (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | not met |
+| split | 40 mV | 50.9 mV at ss_cold (sf_hot 66.3, tt 83.4, fs_cold 96.7, ff_hot 119.4), 3 samples a corner, every run with a value | 147.2 mV at ss_cold, 210.5 mV at sf_hot | met |
+| offset_fast, sigma | 4 mV | 3.11 mV at ff_hot (fs_cold 2.68, sf_hot 2.56, tt 2.47, ss_cold 2.04), 30 samples a corner, every run with a value, means +1.4 to +4.3 mV | 3.81 mV at fs_cold, 3.78 at ff_hot (29 runs with a value at fs_cold) | met |
+| offset_lp, sigma | 4 mV | 3.98 mV at ff_hot (fs_cold 3.49, tt 3.21, sf_hot 2.88, ss_cold 2.50), the same runs | 5.66 mV at fs_cold, 3.26 at ff_hot | met on the extracted column |
+| supply_current | 0.5 mA | 0.463 mA at tt | 0.306 mA at tt | met |
+| supply_current_lp_stretch | 0.1 mA | 0.125 mA at tt, every bit read right | 0.088 mA at tt | missed (stretch) |
+| standby_current | 1 uA | 1.180 uA at ff_hot | 1.183 uA at ff_hot | not met |
 | bias_stability | 45 deg | 53.8 deg at ff_hot (tail bias schematic) | | met |
-| bias_startup | 100 ns | 89.5 ns at ss_cold (tail bias schematic) | | met |
-| model_agreement | 15 % | 7.77 % at fs_cold (tt 6.55, ss_cold 6.60, ff_hot 6.83, sf_hot 6.31; CI run of commit d96ef01) | | met |
-| sae_to_q (sense column alone) | 0.65 ns | 1.325 ns at tt, 2.213 at ss_cold, 0.913 at ff_hot (commit 13168a4) | 0.570, 0.922 and 0.405 ns before the last latch change, 0.593, 0.945 and 0.429 ns after it | not met |
+| bias_startup | 100 ns | 64.5 ns at ss_cold (tail bias schematic) | | met |
+| model_agreement | 15 % | 7.18 % at fs_cold (ff_hot 6.97, tt 6.67, ss_cold 6.61, sf_hot 6.06) | | met |
+| setup_hold_reads, mode_change_reads, retention_reads | 0 | 0 wrong bits at every corner named | 0 wrong bits at every corner named | met |
+| sae_to_q (sense column alone) | 0.65 ns | 1.417 ns at tt, 2.309 at ss_cold, 0.980 at ff_hot | 0.599, 0.943 and 0.437 ns | not met |
 
-The rows that the logic, flow, setup and hold and mode-change benches judge did not change with the sense path and were met in the CI run of commit 874eddd (logic 0 failures, flow setup 0.000 ns and hold 0.061 ns, no routing violation, setup_hold_reads and mode_change_reads 0 bit errors). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets access_fast with 0.6 ns to spare.
+The logic, flow and fault rows were met in the same CI run (logic 0 failures and 0 unknown outputs, flow within its slack with no violation, faults caught 3 of 3 and 1 of 1). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets both limits. The offset rows pass on the extracted column, but the low-power sigma is 3.98 mV at ff_hot, and the schematic gives 5.66 mV at fs_cold, where the low-power latch clock fires early (`lp_clock_tracking` in `signoff/pending`).
 
 ### Sense path budgets on the schematic
 
@@ -56,14 +57,14 @@ The sense-path issue set budgets for the schematic, which leave the layout its s
 | SAE to Q at tt | 0.5 ns | 0.599 ns, missed | column_sae_q (sense_column.toml) |
 | SAE to Q at ss_cold | 0.8 ns | 0.943 ns, missed | column_sae_q |
 | access_lp at ss_cold | 4.0 ns | 3.506 ns, met (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | march_lp, every corner |
-| split at ss_cold and sf_hot, 45 fF | 50 mV | 147.2 mV at ss_cold, met, 3 samples; sf_hot not run in this version | split |
+| split at ss_cold and sf_hot, 45 fF | 50 mV | 147.2 mV at ss_cold and 210.5 mV at sf_hot, met, 3 samples each | split |
 | offset sigma, both modes, every corner, 30 samples | 3 mV | missed: fast 3.78 mV at ff_hot, 3.81 at fs_cold, 3.11 at tt, 2.86 at sf_hot, 2.55 at ss_cold; low-power 5.66 mV at fs_cold, 3.26 at ff_hot, 3.24 at tt, 2.96 at ss_cold, 2.58 at sf_hot; 149 of 150 runs gave a value (fs_cold sample 17 lost its operating point) | offset |
 | supply_current at tt | 0.45 mA | 0.306 mA, met | idd_read |
 | idd_lp at tt | 0.1 mA | 0.088 mA, met | idd_lp |
 | march_fast and march_lp, bit errors | 0 | 0 of 384 at every corner in both, met | march_fast, march_lp |
 | setup_hold at ss_cold and fs_cold | 0 | 0 of 288 at both, met | setup_hold |
 | mode_change at sf_hot | 0 | 0 of 272, met | mode_change |
-| retention at fs_cold and sf_hot | 0 | not run on the schematic of this version; 0 of 384 at sf_hot on a copy of the bench at commit 356427e | retention |
+| retention at fs_cold and sf_hot | 0 | 0 of 384 at both, met; the cells' source at the start 0.270 V at fs_cold and 0.339 V at sf_hot | retention |
 | standby at ff_hot | 0.8 uA | 1.183 uA, missed: controller 0.503, columns and bias 0.389, array 0.162, decoder 0.128 uA, source at 0.270 V | standby |
 
 The budgets still missed are in `signoff/pending` (schematic_budgets, standby_schematic_budget, lp_clock_tracking) with their attempts in doc/failures.md. The low-power offset at fs_cold comes from the low-power latch clock, which fires early there (design review, row 40).
@@ -125,12 +126,12 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 |---|---|---|---|---|
 | march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 1376 to 1505 s |
 | march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 3116 to 3321 s |
-| split | macro, 16 reads of preset data, mismatch | split_mv and split_slew_mv_ns for each read | all five, 3 samples | 543 s a sample |
+| split | macro, 16 reads of preset data, mismatch | split_mv and split_slew_mv_ns for each read | all five, 3 samples | 377 to 543 s a sample |
 | offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 53 to 63 s a sample |
 | idd_read | macro, reads at 100 MHz | idd_ma | tt | 246 s |
 | idd_lp | macro, reads at 25 MHz | idd_ma | tt | 238 s |
 | standby | macro, clock stopped, STBY high | istby_ua, each block's share, the footer's share and the array's source level | ff_hot | 131 s |
-| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 1245 s at sf_hot (commit 356427e) |
+| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 945 to 978 s |
 | setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 348 to 366 s |
 | mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 334 s |
 | bias_loop | shared tail bias with four tail gates, loop broken at the replica tail, both settings | phase_margin_deg | all five | under 1 s |
@@ -161,7 +162,7 @@ The parameters come from block runs at the corner in the model bench (benches/mo
 
 `make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
 
-The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit d96ef01 the model gave 1.982 ns at tt against 2.121 ns on transistors, and 3.173 against 3.397 ns at ss_cold, an error of 6.3 to 7.8 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
+The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit 1362900 the model gave 2.039 ns at tt against 2.185 ns on transistors, and 3.208 against 3.436 ns at ss_cold, an error of 6.1 to 7.2 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
 
 ## Controller logic and flow
 
