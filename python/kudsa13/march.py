@@ -54,6 +54,11 @@ def preset_cells(seed=SEED):
     return {(row, column): generator.randint(0, 1) for row in range(ROWS) for column in range(COLUMNS)}
 
 
+def stored_word(cells, row, select):
+    """The word that a row's cells hold at a column select."""
+    return sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+
+
 def word(value):
     return format(value, f"0{BITS}b")
 
@@ -113,7 +118,7 @@ def read_cycles(count, seed=SEED):
     for index in range(count):
         row = index % ROWS
         select = row % 4
-        data = sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+        data = stored_word(cells, row, select)
         cycles.append(("R", address_of(row, select), data))
     return cycles
 
@@ -132,7 +137,7 @@ def mode_cycles(seed=SEED):
     reads = {}
     for row in range(4):
         select = row % 4
-        data = sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+        data = stored_word(cells, row, select)
         reads[row] = ("R", address_of(row, select), data)
     idle = ("N", 0, 0)
     cycles = [reads[0]] + [idle] * 6 + [reads[1]] + [idle] * 4 + [reads[2]] + [idle] * 4 + [reads[3]]
@@ -157,8 +162,7 @@ def retention_cycles(seed=SEED):
     others, one idle cycle for the standby entry, read them back."""
     cells = preset_cells(seed)
     words = retention_words()
-    preset = [("R", address_of(row, row % 4), sum(cells[(row, bit * 4 + row % 4)] << bit for bit in range(BITS)))
-              for row in range(ROWS)]
+    preset = [("R", address_of(row, row % 4), stored_word(cells, row, row % 4)) for row in range(ROWS)]
     writes = [("W", address_of(row, row % 4), words[row]) for row in range(ROWS)]
     reads = [("R", address_of(row, row % 4), words[row]) for row in range(ROWS)]
     return preset + writes + [("N", 0, 0)] + reads, 2 * ROWS
@@ -175,7 +179,7 @@ def expected(cycles, start, seed=SEED):
                 cells[(row, bit * 4 + select)] = data >> bit & 1
             rows.append((index, "W", address, word(data), "-"))
         elif operation == "R":
-            stored = sum(cells[(row, bit * 4 + select)] << bit for bit in range(BITS))
+            stored = stored_word(cells, row, select)
             if stored != data:
                 raise RuntimeError(f"read {index} expects {data}, cells hold {stored}")
             rows.append((index, "R", address, "-", word(stored)))
