@@ -345,3 +345,16 @@ def test_settle_window_past_the_run_fails():
     columns, start, stop = settling_waves(20e-9)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.settle_time(columns, "itail", start, 2e-6)
+
+
+def test_settle_prints_every_window_of_every_vector(tmp_path, capsys):
+    fast, start, stop = settling_waves(10e-9)
+    slow, start, stop = settling_waves(40e-9)
+    waves = tmp_path / "startup.waves"
+    lines = [" time itail_fast itail_lp"]
+    lines += [f" {moment:.6e} {a:.6e} {b:.6e}" for moment, a, b in zip(fast["time"], fast["itail"], slow["itail"])]
+    waves.write_text("\n".join(lines) + "\n")
+    measure.main(["settle", "--waves", str(waves), "--name", "itail_fast", "--name", "itail_lp", "ramp=100:900"])
+    printed = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("settle_ns")]
+    assert len(printed) == 2
+    assert printed[1] == pytest.approx(4 * printed[0], rel=0.05)

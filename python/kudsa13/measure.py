@@ -452,7 +452,7 @@ def command_reads(arguments):
 
 
 def command_settle(arguments):
-    columns = read_waves(arguments.waves, [arguments.name])
+    columns = read_waves(arguments.waves, arguments.name)
     results = []
     for window in arguments.windows:
         label, equals, span = window.partition("=")
@@ -463,7 +463,8 @@ def command_settle(arguments):
             raise MeasureError(f"'{window}' is not LABEL=START_NS:STOP_NS")
         if not equals or not colon or stop <= start:
             raise MeasureError(f"'{window}' is not LABEL=START_NS:STOP_NS")
-        results.append((label, *settle_time(columns, arguments.name, start, stop)))
+        for name in arguments.name:
+            results.append((f"{name} {label}", *settle_time(columns, name, start, stop)))
     for label, moment, final in results:
         print(f"{label}: settles to {final:.4g} in {moment * 1e9:.2f} ns", file=sys.stderr)
         print(f"settle_ns = {moment * 1e9:.3f}")
@@ -503,7 +504,7 @@ def main(argv=None):
 
     settle = commands.add_parser("settle")
     settle.add_argument("--waves", required=True)
-    settle.add_argument("--name", required=True)
+    settle.add_argument("--name", required=True, action="append", help="a vector to settle, once for each")
     settle.add_argument("windows", nargs="+", help="LABEL=START_NS:STOP_NS")
     settle.set_defaults(run=command_settle, vdd=None)
 
