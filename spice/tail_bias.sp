@@ -29,7 +29,7 @@ xmp2 pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * error node, a quarter of I1 against a quarter of I2
 * x is the loop's one high-impedance node, and the 100 fF from x to VDD sets
-* the dominant pole (71 deg or more of phase margin over the corners).
+* the dominant pole.
 xmp3 x c1 vdd vdd sg13_lv_pmos w=2u l=1u
 xmp4 n2 pref vdd vdd sg13_lv_pmos w=2u l=1u
 xmn1 n2 n2 vss vss sg13_lv_nmos w=0.3u l=4u
@@ -39,23 +39,20 @@ xcx x vdd cap_cmim w=8u l=8u
 * bias line driver
 * The diode holds the bias line at low impedance against the four enable
 * edges of a read. At about 37 uA at tt its pole clears the loop's crossover
-* with the 0.5 pF reservoir on the line (53 deg or more over the corners),
+* with the 0.5 pF reservoir on the line (55 deg or more over the corners),
 * where a third of the current left 36 deg at ff_hot.
 xm5 bias x vdd vdd sg13_lv_pmos w=3u l=0.5u
 xmd bias bias vss vss sg13_lv_nmos w=0.9u l=1u
 
-* start-up, pulls x down until I2 reaches about 0.3 uA
+* start-up, pulls x down until a copy of the replica tail outruns its pull-up
 * With no current the error copies are both zero, so the zero state would
-* hold without it. A copy of I2 against a 0.1 uA pull-up decides, because a
-* voltage threshold on the bias line has no room at ff_hot in low-power mode.
-* Standby holds sb high and opens the pull-down's foot, so the start-up acts
-* at once on release. The pull-up's gate is tied low, because switching it
-* with STBY kicked sb to -0.8 V through its gate and delayed the start by
-* 60 ns at ss, 85 C, 1.08 V.
-xmsc sb vss vdd vdd sg13_lv_pmos w=0.15u l=40u
-xmsn sb n2 vss vss sg13_lv_nmos w=0.6u l=4u
-xmsl sb stby_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xmsp x sb foot vss sg13_lv_nmos w=0.15u l=1u
+* hold without it. xmsn has the replica's length, so it conducts only once the
+* replica and the dVbe cell carry current, and it watches the bias line, which
+* follows x within a few ns. Settled, it carries 2.7 to 10 times the pull-up's
+* 0.5 to 1.4 uA. In standby the grounded line leaves sb high with the foot open.
+xmsc sb vss vdd vdd sg13_lv_pmos w=0.15u l=6u
+xmsn sb bias vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmsp x sb foot vss sg13_lv_nmos w=0.15u l=0.8u
 xmsf foot stby_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * standby
