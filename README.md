@@ -24,7 +24,7 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 1362900 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 1362900 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 9690008, after its start-up was rebuilt.
 
 | Row | Limit | Extracted column | Schematic column | Status |
 |---|---|---|---|---|
@@ -39,8 +39,8 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | supply_current | 0.5 mA | 0.463 mA at tt | 0.306 mA at tt | met |
 | supply_current_lp_stretch | 0.1 mA | 0.125 mA at tt, every bit read right | 0.088 mA at tt | missed (stretch) |
 | standby_current | 1 uA | 1.180 uA at ff_hot | 1.183 uA at ff_hot | not met |
-| bias_stability | 45 deg | 53.8 deg at ff_hot (tail bias schematic) | | met |
-| bias_startup | 100 ns | 64.5 ns at ss_cold (tail bias schematic) | | met |
+| bias_stability | 45 deg | 55.2 deg at ff_hot (tail bias schematic) | | met |
+| bias_startup | 100 ns | 82.0 ns at tt after the standby release in low-power mode (sf_hot 75.9, ss_cold 67.3, ff_hot 70.2, fs_cold 63.6; tail bias schematic) | | met |
 | model_agreement | 15 % | 7.18 % at fs_cold (ff_hot 6.97, tt 6.67, ss_cold 6.61, sf_hot 6.06) | | met |
 | setup_hold_reads, mode_change_reads, retention_reads | 0 | 0 wrong bits at every corner named | 0 wrong bits at every corner named | met |
 | sae_to_q (sense column alone) | 0.65 ns | 1.417 ns at tt, 2.309 at ss_cold, 0.980 at ff_hot | 0.599, 0.943 and 0.437 ns | not met |
@@ -135,7 +135,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 348 to 366 s |
 | mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 334 s |
 | bias_loop | shared tail bias with four tail gates, loop broken at the replica tail, both settings | phase_margin_deg | all five | under 1 s |
-| bias_startup | shared tail bias and four column tails: supply ramp, standby release, both SPEED changes | settle_ns | all five | 2 s |
+| bias_startup | two copies of the shared tail bias with four column tails each, one with SPEED high and one with SPEED low through the supply ramp and the standby release, then both SPEED changes | settle_ns | all five | 7 s |
 | column_sae_q | drawn sense column and the shared bias, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 3 to 8 s |
 | model | block runs for the model's parameters, the model's March C-, one fast-mode read of the macro | access_error_pct, model_access_ns, transistor_access_ns, each parameter | all five | 204 s at tt |
 | cell_sigma | 64 bitcells, read current under mismatch, no row | cell_current_sigma_pct | `signoff sim --samples 4` only | 2 s |
@@ -145,7 +145,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The other benches' times are from earlier versions. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
+The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
 
 ## Model
 
@@ -216,7 +216,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 400 um long instead of 40 um | spec:bias_startup, 682 ns after the supply ramp at sf_hot against 100 ns (`signoff sim` on a patched copy) |
+| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 60 um long instead of 6 um | spec:bias_startup, 136.8 ns after the standby release in low-power mode at ff_hot against 100 ns (`signoff sim` on a patched copy at commit 9690008) |
 | sae_wire_estimate | signoff/kudsa13.toml | the SAE wire estimate of the macro's top level entered as 1.2 pF instead of 12 fF | spec:model_agreement: the transistor read's SAE comes 1.6 ns late, and the model, whose controller run carries the columns' own pin loads but not the top level's wire estimates, is 45 % off at tt (`signoff sim` on a patched copy) |
 | read_ignores_standby | signoff/kudsa13.toml | the controller's read qualifier taken from CE and WE alone, so SAE fires on a read in standby | spec:logic_bench, 30 failures |
 | open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, three npn13g2 groups in the layout against two |
@@ -225,7 +225,7 @@ The circuit faults rerun bias_startup (about a minute of CPU) and the model benc
 
 ## Corner crossings
 
-`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures of its last run, which was made on the sense latch before commit d2fcaf6. It has not been rerun on the present latch.
+`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures of its last run, at commit 9690008.
 
 ## Files
 

@@ -19,7 +19,7 @@ Run the crossings as follows:
 
 The target runs `scripts/crossings/run_crossings.py`, which calls `signoff sim` on `scripts/crossings/crossings.toml` for bias_loop, bias_startup and offset (with `--samples 0`) on 2 cores, prints each bench's figures at each crossing, and exits with 1 if a bench misses a row or gives no value. The configuration holds the four crossings, the three benches and the specification's rows bias_stability and bias_startup. It lies outside `signoff/`, so CI does not run it, and `make test` does not call it. The runs are left in `build/crossings/`.
 
-The run recorded here was made on the rebuilt sense path with its shared bias, at commit 5d30c5d.
+The figures below come from the run at commit 9690008. The offset figures are the same as those of the run at commit 5d30c5d, before the tail bias's start-up was rebuilt.
 
 ## Results
 
@@ -27,19 +27,21 @@ bias_loop breaks the loop at the tail gate. The specification's bias_stability r
 
 | Crossing | Phase margin, fast (deg) | Phase margin, low-power (deg) | Crossover, fast (MHz) | Crossover, low-power (MHz) | Loop gain at 1 kHz, fast and low-power (dB) |
 |---|---|---|---|---|---|
-| ss_hot_low | 97.82 | 73.06 | 9.5 | 9.3 | 10.4, 34.9 |
-| ff_hot_low | 68.98 | 61.35 | 20.4 | 13.3 | 19.5, 35.1 |
-| ff_hot_passives_wcs | 58.73 | 63.79 | 21.0 | 11.1 | 34.0, 37.2 |
-| ss_cold_passives_bcs | 107.7 | 82.22 | 8.5 | 9.4 | 8.7, 32.7 |
+| ss_hot_low | 95.92 | 72.01 | 9.0 | 8.3 | 10.4, 34.9 |
+| ff_hot_low | 69.14 | 62.52 | 18.5 | 11.9 | 19.4, 33.7 |
+| ff_hot_passives_wcs | 58.99 | 64.56 | 19.0 | 10.1 | 33.7, 31.0 |
+| ss_cold_passives_bcs | 105.4 | 79.53 | 8.2 | 8.5 | 8.7, 32.7 |
 
-bias_startup times the tail current of four columns to within 5 % of its final value. The specification's bias_startup row asks for 100 ns after each event.
+bias_startup times the tail current of four columns to within 5 % of its final value, in one slice that ramps and leaves standby with SPEED high and in one with SPEED low. The specification's bias_startup row asks for 100 ns after each event.
 
-| Crossing | Supply ramp (ns) | Standby release (ns) | Fast to low-power (ns) | Low-power to fast (ns) |
+| Crossing | Supply ramp, fast and low-power (ns) | Standby release, fast and low-power (ns) | Fast to low-power (ns) | Low-power to fast (ns) |
 |---|---|---|---|---|
-| ss_hot_low | 88.50 | 54.88 | 60.62 | 63.04 |
-| ff_hot_low | 70.50 | 42.38 | 26.55 | 45.08 |
-| ff_hot_passives_wcs | 68.33 | 50.68 | 31.57 | 50.35 |
-| ss_cold_passives_bcs | 68.39 | 47.39 | 60.50 | 63.15 |
+| ss_hot_low | 0.70, 15.50 | 37.93, 78.93 | 30.34 | 50.34 |
+| ff_hot_low | 0.00, 6.50 | 25.19, 79.19 | 50.50 | 33.50 |
+| ff_hot_passives_wcs | 0.00, 11.50 | 45.79, 78.79 | 56.28 | 38.28 |
+| ss_cold_passives_bcs | 3.50, 18.50 | 31.75, 40.75 | 37.49 | 52.49 |
+
+The two slices give the same times for a SPEED change, because each change starts from the same settled state in both.
 
 offset runs the sense slice with a ramp on the data lines. Without mismatch the offset only shows that the latch decides and that the ramp search works, so no row judges it here. The gain is the bench's gain_fast and gain_lp, taken as the latch clock rises, since the tail stops once the latch decides.
 
@@ -52,6 +54,6 @@ offset runs the sense slice with a ramp on the data lines. Without mismatch the 
 
 ## Open
 
-The first run of the crossings, at commit 3716179, found bias_startup missing its row at ss_hot_low, 101.29 ns after the standby release. The start-up's pull-up was switched by STBY, and its falling gate kicked the start-up node to -0.8 V, which delayed the start by 60 ns. The start-up is now held ready in standby (doc/failures.md), and every figure above holds at every crossing.
+The first run of the crossings, at commit 3716179, found bias_startup missing its row at ss_hot_low, 101.29 ns after the standby release. The start-up's pull-up was switched by STBY, and its falling gate kicked the start-up node to -0.8 V, which delayed the start by 60 ns. The start-up was then held ready in standby, and has since been rebuilt (doc/failures.md). Every figure above holds at every crossing.
 
 The crossings were not run on the drawn column (column_sae_q), on the macro benches, or with mismatch.

@@ -105,7 +105,7 @@ Attempt 3 is in the design.
 
 ## Start-up stuck below threshold
 
-The first start-up of the new bias sensed the bias line with an inverter and lifted it through an NMOS follower. At tt the circuit stopped at 0.30 V, where the inverter's output sat at 0.30 V as well and the follower had no gate drive, while the loop current was a few nA. A voltage threshold on the bias line also has little room at ff_hot in low-power mode, where the working line sits at 0.50 V. The start-up now compares a copy of I2 with a 0.1 uA pull-up and pulls the error node down until I2 reaches about 0.3 uA, in both settings.
+The first start-up of the new bias sensed the bias line with an inverter and lifted it through an NMOS follower. At tt the circuit stopped at 0.30 V, where the inverter's output sat at 0.30 V as well and the follower had no gate drive, while the loop current was a few nA. A voltage threshold on the bias line also has little room at ff_hot in low-power mode, where the working line sits at 0.50 V. The start-up then compared a copy of I2 with a 0.1 uA pull-up and pulled the error node down until I2 reached about 0.3 uA, in both settings. It was later replaced by a copy of the replica tail at the replica's length (low-power bias start-up over 100 ns).
 
 ## Error mirrors too small for the offset
 
@@ -117,7 +117,7 @@ Without node shunts the offset bench at ss_cold stopped with 'timestep too small
 
 ## Standby release slow at ss, 85 C, 1.08 V
 
-At the crossing of slow transistors with the hot end at the low supply, the tail current settled 101.3 ns after STBY fell, against 100 ns (`make crossings`). The start-up's 40 um pull-up had its gate on STBY, so the falling STBY kicked the start-up node sb to -0.8 V through that gate, and the pull-up then took 60 ns to bring sb back before the start-up acted. Standby now holds sb high through a PMOS and opens the foot of the start-up pull-down instead, and the pull-up's gate is tied low. The release then settles in 45.6 ns at that crossing and the slowest event there is the supply ramp at 85.5 ns.
+At the crossing of slow transistors with the hot end at the low supply, the tail current settled 101.3 ns after STBY fell, against 100 ns (`make crossings`). The start-up's 40 um pull-up had its gate on STBY, so the falling STBY kicked the start-up node sb to -0.8 V through that gate, and the pull-up then took 60 ns to bring sb back before the start-up acted. Standby then held sb high through a PMOS and opened the foot of the start-up pull-down instead, and the pull-up's gate was tied low. The release then settled in 45.6 ns at that crossing and the slowest event there was the supply ramp at 85.5 ns.
 
 ## Sense latch decided inside one solver step (low-power reads)
 
@@ -300,6 +300,19 @@ With SAE at the top of the NAND's stack and weak pull-ups (0.15/0.5 um) meant to
 ## Bias loop margin with the line reservoir
 
 One bias for four columns puts four tails' drain steps on one line, so the line got a 0.5 pF gate capacitor. With the old diode driver (1/0.5 and 0.3/1 um, about 12 uA) the loop kept 36.5 deg of phase margin at ff_hot and the start-up took 119.5 ns at sf_hot (schematic, `signoff sim bias_loop bias_startup`, every corner), against 45 deg and 100 ns. At three times the driver's width and current (3/0.5 and 0.9/1 um, about 37 uA) the worst corners gave 53.8 deg at ff_hot and 89.5 ns at ss_cold. A 0.3 pF reservoir at twice the current gave 53.0 deg and 86.5 ns. The bias draws 56 uA at tt in fast mode and 23 uA in low-power mode for all four columns.
+
+## Low-power bias start-up over 100 ns
+
+With SPEED low through the supply ramp and the standby release, the tail current settled 129.2 ns after the ramp at ss_cold and 119.9 ns after the release at ff_hot, against 100 ns (bias_startup with a second slice in low-power mode, every corner, commit aaf51a7). The bench had ramped the supply and released STBY only in fast mode. The start-up held x down for 20 to 25 ns after the tails had started, because its copy of I2 charged n2 at a quarter of the fast current and its 0.15/40 um pull-up hung about 50 fF of channel on sb (an estimate from its gate area). The tails ran to ten times their current, x then rose past its settled level, and the loop took about 45 ns at low-power speed to bring the tails back from a quarter of their current.
+
+| Attempt | Change (copies of bias_startup and bias_loop, schematic, five corners) | Result |
+|---|---|---|
+| 1 | Pull-up 0.15/4 um, I2 copy 1.2/1 um | The ramp settles within 48.5 ns, but the release takes 125.5 ns at ff_hot. The start-up lets go 6 ns after the tails start, with x already at 0.17 V, and acts a second time when the tails fall to 10 %. Not adopted. |
+| 2 | As 1, with the pull-down on x 0.15/4 um (0.15/10 um) | 109.4 ns at ff_hot (128.6 ns at ss_cold). Not adopted. |
+| 3 | Start-up decided by a 0.6/1 um NMOS on the bias line against the 0.15/4 um pull-up, pull-down 0.15/2 um | 85.0 ns at ff_hot and 95.4 ns at the crossing ff_hot_passives_wcs. A copy with a 1.2/1 um sense device that also limited x during the start-up stopped at ss_cold with the line at 0.44 V, no current in the replica or the dVbe cell and x floating, because the long device conducts below the threshold of the 0.13 um tails. Not adopted. |
+| 4 | The sense device at the replica's length (0.3/0.13 um), pull-up 0.15/6 um, pull-down 0.15/0.8 um, no STBY pull-up on sb | 82.0 ns at worst (tt, low-power release) and 55.2 deg of phase margin (`signoff sim`, commit 9690008), 79.2 ns at the crossings (`make crossings`). Supply ramps of 2 and 20 us settle before they end at all nine corners. Adopted. |
+
+Weaker pull-downs with the sense of attempt 4 (0.15/3 to 0.15/10 um) gave 86.6 to 120.9 ns. Ten mismatch samples at tt (`signoff sim bias_startup --samples 10`) gave 52.5 to 100.6 ns, with one sample over 100 ns, where the previous start-up gave 87.9 to 105.9 ns with the same command (the draws fall on other devices, since the start-up has one device fewer). The specification's row is judged without mismatch.
 
 ## SAE to Q over its schematic budget
 
