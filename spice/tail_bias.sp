@@ -48,10 +48,10 @@ xmd bias bias vss vss sg13_lv_nmos w=0.9u l=1u
 * With no current the error copies are both zero, so the zero state would
 * hold without it. xmsn has the replica's length, so it conducts only once the
 * replica and the dVbe cell carry current, and it watches the bias line, which
-* follows x within a few ns. Settled, it carries 2.7 to 10 times the pull-up's
+* follows x within a few ns. Settled, it carries 3.8 to 14 times the pull-up's
 * 0.5 to 1.4 uA. In standby the grounded line leaves sb high with the foot open.
 xmsc sb vss vdd vdd sg13_lv_pmos w=0.15u l=6u
-xmsn sb bias vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmsn sb bias vss vss sg13_lv_nmos w=0.45u l=0.13u
 xmsp x sb foot vss sg13_lv_nmos w=0.15u l=0.8u
 xmsf foot stby_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
