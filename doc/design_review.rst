@@ -283,5 +283,5 @@ The low-power latch clock was then rebuilt from gates in place of the rhigh RC, 
    * - 45
      - With SPEED low through the ramp and the STBY release, the tail settled in 129.2 ns at ss_cold.
      - bias_startup missed.
-     - A replica-length tail copy on the bias line decides the start-up, 82.0 ns at worst.
+     - A replica-length tail copy on the bias line decides the start-up, 86.6 ns at worst.
      - ``bias_startup``, both modes.

@@ -24,7 +24,7 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 1362900 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 9690008, after its start-up was rebuilt.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 1362900 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 199b559, after its start-up was rebuilt.
 
 | Row | Limit | Extracted column | Schematic column | Status |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | supply_current_lp_stretch | 0.1 mA | 0.125 mA at tt, every bit read right | 0.088 mA at tt | missed (stretch) |
 | standby_current | 1 uA | 1.180 uA at ff_hot | 1.183 uA at ff_hot | not met |
 | bias_stability | 45 deg | 55.2 deg at ff_hot (tail bias schematic) | | met |
-| bias_startup | 100 ns | 82.0 ns at tt after the standby release in low-power mode (sf_hot 75.9, ss_cold 67.3, ff_hot 70.2, fs_cold 63.6; tail bias schematic) | | met |
+| bias_startup | 100 ns | 86.6 ns at fs_cold after the standby release in low-power mode (tt 80.5, sf_hot 75.9, ss_cold 67.3, ff_hot 67.3; tail bias schematic) | | met |
 | model_agreement | 15 % | 7.18 % at fs_cold (ff_hot 6.97, tt 6.67, ss_cold 6.61, sf_hot 6.06) | | met |
 | setup_hold_reads, mode_change_reads, retention_reads | 0 | 0 wrong bits at every corner named | 0 wrong bits at every corner named | met |
 | sae_to_q (sense column alone) | 0.65 ns | 1.417 ns at tt, 2.309 at ss_cold, 0.980 at ff_hot | 0.599, 0.943 and 0.437 ns | not met |
@@ -216,7 +216,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 60 um long instead of 6 um | spec:bias_startup, 136.8 ns after the standby release in low-power mode at ff_hot against 100 ns (`signoff sim` on a patched copy at commit 9690008) |
+| startup_pullup_length | signoff/kudsa13.toml | start-up pull-up xmsc of the tail bias drawn 60 um long instead of 6 um | spec:bias_startup, 131.4 ns after the standby release in low-power mode at ff_hot against 100 ns (`signoff sim` on a patched copy at commit 199b559) |
 | sae_wire_estimate | signoff/kudsa13.toml | the SAE wire estimate of the macro's top level entered as 1.2 pF instead of 12 fF | spec:model_agreement: the transistor read's SAE comes 1.6 ns late, and the model, whose controller run carries the columns' own pin loads but not the top level's wire estimates, is 45 % off at tt (`signoff sim` on a patched copy) |
 | read_ignores_standby | signoff/kudsa13.toml | the controller's read qualifier taken from CE and WE alone, so SAE fires on a read in standby | spec:logic_bench, 30 failures |
 | open_pair_emitter | signoff/sense_column.toml | Via2 from one pair unit's emitter to the emitter line left out; `make -B layout` redraws the column | lvs, three npn13g2 groups in the layout against two |
@@ -225,7 +225,7 @@ The circuit faults rerun bias_startup (about a minute of CPU) and the model benc
 
 ## Corner crossings
 
-`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures of its last run, at commit 9690008.
+`make crossings` runs bias_loop, bias_startup and offset once at four corners that cross the sign-off corners (ss and ff at 85 C and 1.08 V, and the passives against the transistors), outside CI. doc/crossings.md lists the figures of its last run, at commit 199b559.
 
 ## Files
 

@@ -19,7 +19,7 @@ Run the crossings as follows:
 
 The target runs `scripts/crossings/run_crossings.py`, which calls `signoff sim` on `scripts/crossings/crossings.toml` for bias_loop, bias_startup and offset (with `--samples 0`) on 2 cores, prints each bench's figures at each crossing, and exits with 1 if a bench misses a row or gives no value. The configuration holds the four crossings, the three benches and the specification's rows bias_stability and bias_startup. It lies outside `signoff/`, so CI does not run it, and `make test` does not call it. The runs are left in `build/crossings/`.
 
-The figures below come from the run at commit 9690008. The offset figures are the same as those of the run at commit 5d30c5d, before the tail bias's start-up was rebuilt.
+The figures below come from the run at commit 199b559. The offset figures agree with those of the run at commit 5d30c5d, before the tail bias's start-up was rebuilt, to the third digit.
 
 ## Results
 
@@ -28,18 +28,18 @@ bias_loop breaks the loop at the tail gate. The specification's bias_stability r
 | Crossing | Phase margin, fast (deg) | Phase margin, low-power (deg) | Crossover, fast (MHz) | Crossover, low-power (MHz) | Loop gain at 1 kHz, fast and low-power (dB) |
 |---|---|---|---|---|---|
 | ss_hot_low | 95.92 | 72.01 | 9.0 | 8.3 | 10.4, 34.9 |
-| ff_hot_low | 69.14 | 62.52 | 18.5 | 11.9 | 19.4, 33.7 |
-| ff_hot_passives_wcs | 58.99 | 64.56 | 19.0 | 10.1 | 33.7, 31.0 |
-| ss_cold_passives_bcs | 105.4 | 79.53 | 8.2 | 8.5 | 8.7, 32.7 |
+| ff_hot_low | 69.12 | 62.51 | 18.5 | 11.9 | 19.4, 34.3 |
+| ff_hot_passives_wcs | 58.99 | 64.41 | 19.0 | 10.0 | 33.8, 33.6 |
+| ss_cold_passives_bcs | 105.4 | 79.52 | 8.2 | 8.5 | 8.7, 32.7 |
 
 bias_startup times the tail current of four columns to within 5 % of its final value, in one slice that ramps and leaves standby with SPEED high and in one with SPEED low. The specification's bias_startup row asks for 100 ns after each event.
 
 | Crossing | Supply ramp, fast and low-power (ns) | Standby release, fast and low-power (ns) | Fast to low-power (ns) | Low-power to fast (ns) |
 |---|---|---|---|---|
-| ss_hot_low | 0.70, 15.50 | 37.93, 78.93 | 30.34 | 50.34 |
-| ff_hot_low | 0.00, 6.50 | 25.19, 79.19 | 50.50 | 33.50 |
-| ff_hot_passives_wcs | 0.00, 11.50 | 45.79, 78.79 | 56.28 | 38.28 |
-| ss_cold_passives_bcs | 3.50, 18.50 | 31.75, 40.75 | 37.49 | 52.49 |
+| ss_hot_low | 1.50, 14.50 | 36.94, 78.94 | 30.34 | 50.34 |
+| ff_hot_low | 0.00, 6.50 | 25.23, 79.22 | 50.50 | 33.50 |
+| ff_hot_passives_wcs | 0.00, 11.50 | 46.35, 76.35 | 57.27 | 38.27 |
+| ss_cold_passives_bcs | 5.50, 17.50 | 28.78, 39.78 | 37.49 | 52.49 |
 
 The two slices give the same times for a SPEED change, because each change starts from the same settled state in both.
 

@@ -50,7 +50,7 @@ The address must be stable for the setup time before CLK rises, because the row 
 
 ## Modes, standby and reset
 
-Change SPEED or STBY only in a cycle in which CE was low at the rising edge and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. After every change of SPEED or STBY, wait 100 ns before the next access. The tail bias settles within 82.0 ns at every corner in both modes, after the supply ramp, the standby release and either SPEED change, and within 79.2 ns at the four corner crossings (bias_startup, schematic tail bias, `signoff sim` and `make crossings` at commit 9690008). The slowest event is the standby release in low-power mode.
+Change SPEED or STBY only in a cycle in which CE was low at the rising edge and the previous access has ended, that is, no earlier than the falling edge of the cycle after the last access. After every change of SPEED or STBY, wait 100 ns before the next access. The tail bias settles within 86.6 ns at every corner in both modes, after the supply ramp, the standby release and either SPEED change, and within 79.2 ns at the four corner crossings (bias_startup, schematic tail bias, `signoff sim` and `make crossings` at commit 199b559). The slowest event is the standby release in low-power mode.
 
 STBY blocks accesses at the controller, turns the tail bias off and opens a footer under the array at the pin, so it works with the clock stopped. The cells' source then rises to about 0.24 V at tt and 0.27 V at ff_hot, and the array keeps its data at lower leakage. On leaving standby the source returns to VSS within about 1 ns. Stop the clock low before you raise STBY.
 
@@ -110,8 +110,8 @@ The table gives every row of the specification with its figure. The figures mark
 | Supply current, fast mode, tt | 0.5 mA | 0.463 mA | extracted column, CI | met |
 | Supply current, low-power mode, stretch | 0.1 mA | 0.125 mA | extracted column, CI | missed |
 | Standby current, ff_hot | 1 uA | 1.180 uA | extracted column, CI | missed |
-| Bias loop phase margin | 45 deg | 55.2 deg at ff_hot | schematic tail bias, `signoff sim` at commit 9690008 | met |
-| Bias settling | 100 ns | 82.0 ns at tt, standby release in low-power mode | schematic tail bias, `signoff sim` at commit 9690008 | met |
+| Bias loop phase margin | 45 deg | 55.2 deg at ff_hot | schematic tail bias, `signoff sim` at commit 199b559 | met |
+| Bias settling | 100 ns | 86.6 ns at fs_cold, standby release in low-power mode | schematic tail bias, `signoff sim` at commit 199b559 | met |
 | Model against transistors, fast access | 15 % | 7.18 % at fs_cold, 6.67 % at tt | model and extracted column, CI | met |
 | Controller bench around the model, failures | 0 | 0 | logic, CI | met |
 | Reset test, unknown outputs | 0 | 0 | logic, CI | met |

@@ -310,9 +310,17 @@ With SPEED low through the supply ramp and the standby release, the tail current
 | 1 | Pull-up 0.15/4 um, I2 copy 1.2/1 um | The ramp settles within 48.5 ns, but the release takes 125.5 ns at ff_hot. The start-up lets go 6 ns after the tails start, with x already at 0.17 V, and acts a second time when the tails fall to 10 %. Not adopted. |
 | 2 | As 1, with the pull-down on x 0.15/4 um (0.15/10 um) | 109.4 ns at ff_hot (128.6 ns at ss_cold). Not adopted. |
 | 3 | Start-up decided by a 0.6/1 um NMOS on the bias line against the 0.15/4 um pull-up, pull-down 0.15/2 um | 85.0 ns at ff_hot and 95.4 ns at the crossing ff_hot_passives_wcs. A copy with a 1.2/1 um sense device that also limited x during the start-up stopped at ss_cold with the line at 0.44 V, no current in the replica or the dVbe cell and x floating, because the long device conducts below the threshold of the 0.13 um tails. Not adopted. |
-| 4 | The sense device at the replica's length (0.3/0.13 um), pull-up 0.15/6 um, pull-down 0.15/0.8 um, no STBY pull-up on sb | 82.0 ns at worst (tt, low-power release) and 55.2 deg of phase margin (`signoff sim`, commit 9690008), 79.2 ns at the crossings (`make crossings`). Supply ramps of 2 and 20 us settle before they end at all nine corners. Adopted. |
+| 4 | The sense device at the replica's length (0.3/0.13 um), pull-up 0.15/6 um, pull-down 0.15/0.8 um, no STBY pull-up on sb | 82.0 ns at worst (tt, low-power release) and 55.2 deg of phase margin (`signoff sim`, commit 9690008), 79.2 ns at the crossings (`make crossings`). Supply ramps of 2 and 20 us settle before they end at all nine corners. Adopted, then widened to 0.45 um (below). |
 
 Weaker pull-downs with the sense of attempt 4 (0.15/3 to 0.15/10 um) gave 86.6 to 120.9 ns. Ten mismatch samples at tt (`signoff sim bias_startup --samples 10`) gave 52.5 to 100.6 ns, with one sample over 100 ns, where the previous start-up gave 87.9 to 105.9 ns with the same command (the draws fall on other devices, since the start-up has one device fewer). The specification's row is judged without mismatch.
+
+Settled, the 0.3 um sense device carried only 2.7 times the pull-up's current at fs_cold in low-power mode. It is now 0.45/0.13 um, which carries 3.8 to 14 times the pull-up's current and gives 86.6 ns at worst (fs_cold, low-power release) and 55.2 deg (`signoff sim`, commit 199b559), 79.2 ns at the crossings (`make crossings`), and 61.8 to 100.4 ns over the same ten tt samples. The planted fault (the pull-up 60 um long) gives 131.4 ns at ff_hot.
+
+## Operating point lost at fs_cold with KLU
+
+The CI run of commit a2123f8 lost offset sample 17 at fs_cold: gmin stepping, source stepping and ngspice's transient start all failed, with singular-matrix warnings on an internal node of the tail bias's rppd and a timestep stop on its replica npn13G2. The circuit has a normal operating point there. The same deck converges with the Sparse solver (bias line 0.705 V, sb 13 mV, start-up off), and a 200 ns supply ramp reaches the same state. Operating points alone (copies of the offset decks, KLU) over 120 other fs_cold draws failed on 4 with this start-up and on 3 with the previous one, so the fragility is older than the start-up change. Each failing draw converged with Sparse, but Sparse lost 6 of the 30 ss_cold draws of the CI. A different pivot tolerance, a nodeset on the bias line or other sizes of the start-up moved the failures to other draws without removing them. KLU in ngspice lacks an absolute pivot tolerance, which the SuiteSparse issue tracker names as a cause of spurious singular matrices during gmin stepping.
+
+With the 0.45 um sense device all 150 CI draws find their operating points, and 2 of the 120 other fs_cold draws still fail. The cause in the solver path is not found, and `op_fragility` in `signoff/pending` keeps it open.
 
 ## SAE to Q over its schematic budget
 
