@@ -4,12 +4,15 @@ kudsa13 64-cycle march, low-power mode, 25 MHz
 .include benches/stim/march_lp.stim
 
 * abstol of 100 pA, vntol of 10 uV and up to 100 Newton iterations a step
-* stop timestep failures in long runs at the cold corners. Runs at ff_hot,
-* sf_hot and ss_cold still stopped at a low-power latch clock edge with
-* 'timestep too small', and the tighter truncation error (trtol 1) carried
-* the ff_hot run to the end.
-.option klu abstol=1e-10 vntol=1e-5 itl4=100 trtol=1
-.tran 0.5n 2700n
+* stop timestep failures in long runs at the cold corners. A tighter
+* truncation error than the default carries the run past the low-power latch
+* clock edges, where trtol 7 stopped at ff_hot with 'timestep too small';
+* trtol 2 ran all five corners with the same bits and access within 10 ps of
+* trtol 1, in less CPU (doc/failures.md, sign-off over its CPU budget).
+* Between cycles the step may grow to 2 ns; the clock edges and the latch
+* breakpoints cut it at every event.
+.option klu abstol=1e-10 vntol=1e-5 itl4=100 trtol=2
+.tran 0.5n 2700n 0 2n
 
 .control
 set num_threads=1

@@ -9,7 +9,9 @@ kudsa13 retention: 16 preset words read after standby from the operating point, 
 * time. After the writes, STBY rises at the falling edge of the idle cycle
 * and falls 1 us later, and the first read waits the settling time again.
 .option klu abstol=1e-10 vntol=1e-5 itl4=100
-.tran 0.5n 1928.1n
+* Through the standby the step may grow to 2 ns; the clock edges and the
+* latch breakpoints cut it at every event.
+.tran 0.5n 1928.1n 0 2n
 
 .control
 set num_threads=1

@@ -125,13 +125,13 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | Bench | Circuit | Prints | Corners in sign-off | CPU of one run, this version |
 |---|---|---|---|---|
 | march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 1376 to 1505 s |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 3116 to 3321 s |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 2887 to 3053 s, extracted column, trtol 2 (commit f34b640 with this deck) |
 | split | macro, 16 reads of preset data, mismatch | split_mv and split_slew_mv_ns for each read | all five, 3 samples | 377 to 543 s a sample |
 | offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 53 to 63 s a sample |
 | idd_read | macro, reads at 100 MHz | idd_ma | tt | 246 s |
 | idd_lp | macro, reads at 25 MHz | idd_ma | tt | 238 s |
 | standby | macro, clock stopped, STBY high | istby_ua, each block's share, the footer's share and the array's source level | ff_hot | 131 s |
-| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 945 to 978 s |
+| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 1347 to 1399 s, extracted column (commit f34b640 with this deck) |
 | setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 348 to 366 s |
 | mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 334 s |
 | bias_loop | shared tail bias with four tail gates, loop broken at the replica tail, both settings | phase_margin_deg | all five | under 1 s |
@@ -145,7 +145,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
+The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more; march_lp and retention let the step grow to 2 ns between events. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
 
 ## Model
 
