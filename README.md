@@ -24,7 +24,7 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 1362900 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 199b559, after its start-up was rebuilt.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit a8cb1a1 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 199b559, after its start-up was rebuilt.
 
 | Row | Limit | Extracted column | Schematic column | Status |
 |---|---|---|---|---|
@@ -32,20 +32,20 @@ The macro benches simulate the drawn sense column from its extracted netlist (Ma
 | access_fast | 2.5 ns | 3.453 ns at ss_cold (sf_hot 2.760, tt 2.194, fs_cold 1.745, ff_hot 1.581) | 1.920 ns at ss_cold (sf_hot 1.627, tt 1.281, fs_cold 1.012, ff_hot 0.972) | not met |
 | access_fast_stretch | 1.8 ns | 3.453 ns at ss_cold | 1.920 ns at ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
-| access_lp | 5 ns | 5.568 ns at ss_cold (sf_hot 5.006, tt 3.889, ff_hot 3.059, fs_cold 2.978) | 3.506 ns at ss_cold (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | not met |
-| split | 40 mV | 50.9 mV at ss_cold (sf_hot 66.3, tt 83.4, fs_cold 96.7, ff_hot 119.4), 3 samples a corner, every run with a value | 147.2 mV at ss_cold, 210.5 mV at sf_hot | met |
-| offset_fast, sigma | 4 mV | 3.11 mV at ff_hot (fs_cold 2.68, sf_hot 2.56, tt 2.47, ss_cold 2.04), 30 samples a corner, every run with a value, means +1.4 to +4.3 mV | 3.81 mV at fs_cold, 3.78 at ff_hot (29 runs with a value at fs_cold) | met |
-| offset_lp, sigma | 4 mV | 3.98 mV at ff_hot (fs_cold 3.49, tt 3.21, sf_hot 2.88, ss_cold 2.50), the same runs | 5.66 mV at fs_cold, 3.26 at ff_hot | met on the extracted column |
-| supply_current | 0.5 mA | 0.463 mA at tt | 0.306 mA at tt | met |
-| supply_current_lp_stretch | 0.1 mA | 0.125 mA at tt, every bit read right | 0.088 mA at tt | missed (stretch) |
-| standby_current | 1 uA | 1.180 uA at ff_hot | 1.183 uA at ff_hot | not met |
+| access_lp | 5 ns | 5.572 ns at ss_cold (sf_hot 5.008, tt 3.894, ff_hot 3.066, fs_cold 2.988) | 3.506 ns at ss_cold (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | not met |
+| split | 40 mV | 51.7 mV at ss_cold (sf_hot 66.9, tt 84.9, fs_cold 97.4, ff_hot 121.6), 3 samples a corner, every run with a value | 147.2 mV at ss_cold, 210.5 mV at sf_hot | met |
+| offset_fast, sigma | 4 mV | 2.67 mV at ff_hot (sf_hot 2.42, fs_cold 2.13, tt 2.09, ss_cold 1.74), 30 samples a corner, every run with a value, means +1.4 to +3.9 mV | 3.81 mV at fs_cold, 3.78 at ff_hot (29 runs with a value at fs_cold) | met |
+| offset_lp, sigma | 4 mV | 3.26 mV at ff_hot (fs_cold 2.80, tt 2.61, sf_hot 2.51, ss_cold 1.99), the same runs, means +1.1 to +4.1 mV | 5.66 mV at fs_cold, 3.26 at ff_hot | met on the extracted column |
+| supply_current | 0.5 mA | 0.464 mA at tt | 0.306 mA at tt | met |
+| supply_current_lp_stretch | 0.1 mA | 0.126 mA at tt, every bit read right | 0.088 mA at tt | missed (stretch) |
+| standby_current | 1 uA | 1.175 uA at ff_hot | 1.183 uA at ff_hot | not met |
 | bias_stability | 45 deg | 55.2 deg at ff_hot (tail bias schematic) | | met |
 | bias_startup | 100 ns | 86.6 ns at fs_cold after the standby release in low-power mode (tt 80.5, sf_hot 75.9, ss_cold 67.3, ff_hot 67.3; tail bias schematic) | | met |
 | model_agreement | 15 % | 7.18 % at fs_cold (ff_hot 6.97, tt 6.67, ss_cold 6.61, sf_hot 6.06) | | met |
 | setup_hold_reads, mode_change_reads, retention_reads | 0 | 0 wrong bits at every corner named | 0 wrong bits at every corner named | met |
 | sae_to_q (sense column alone) | 0.65 ns | 1.417 ns at tt, 2.309 at ss_cold, 0.980 at ff_hot | 0.599, 0.943 and 0.437 ns | not met |
 
-The logic, flow and fault rows were met in the same CI run (logic 0 failures and 0 unknown outputs, flow within its slack with no violation, faults caught 3 of 3 and 1 of 1). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets both limits. The offset rows pass on the extracted column, but the low-power sigma is 3.98 mV at ff_hot, and the schematic gives 5.66 mV at fs_cold, where the low-power latch clock fires early (`lp_clock_tracking` in `signoff/pending`).
+The logic, flow and fault rows were met in the same CI run (logic 0 failures and 0 unknown outputs, flow within its slack with no violation, faults caught 3 of 3 and 1 of 1). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets both limits. The offset rows pass on the extracted column. Their sigmas fell from 3.11 and 3.98 mV at ff_hot in the CI run of commit 1362900 with the rebuilt start-up, which has one device fewer, so the fixed-seed draws of the devices that follow it are not the same; no run separates the two causes. The schematic gives 5.66 mV at fs_cold, where the low-power latch clock fires early (`lp_clock_tracking` in `signoff/pending`).
 
 ### Sense path budgets on the schematic
 
@@ -162,7 +162,7 @@ The parameters come from block runs at the corner in the model bench (benches/mo
 
 `make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
 
-The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit 1362900 the model gave 2.039 ns at tt against 2.185 ns on transistors, and 3.208 against 3.436 ns at ss_cold, an error of 6.1 to 7.2 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
+The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit a8cb1a1 the model gave 2.039 ns at tt against 2.185 ns on transistors, and 3.208 against 3.436 ns at ss_cold, an error of 6.1 to 7.2 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
 
 ## Controller logic and flow
 
