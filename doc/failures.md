@@ -228,7 +228,7 @@ All of sign-off took 308 to 330 CPU-minutes in the CI runs of commits a55ab02 an
 | 1 | Print step 0.5 ns in the macro benches (1 ns in low-power mode) instead of 50 ps | march_fast at tt 13.4 CPU-minutes, from more than 20. Adopted. |
 | 2 | reltol 2e-3 instead of 1e-3 | march_fast read inverted data at ff_hot and fs_cold (93 wrong bits at ff_hot). Not adopted. |
 | 3 | march_lp with trtol 7 instead of 1, on the drawn column with the data-line keeper (`signoff sim`, ngspice's own analysis time, eight runs at a time) | ss_cold 17.5 minutes against about 27 with trtol 1, 0 wrong bits, access 7.89 ns; ff_hot stopped at 922 ns with 'timestep too small' on a column select. Not adopted. |
-| 4 | march_lp with trtol 2 instead of 1, and the step allowed to grow to 2 ns between events in march_lp and retention (the print step stays 0.5 ns) | The landing CI of commit f34b640 did not finish within 120 minutes, where that of commit 1362900, with the same benches, took 110. On the first 400 ns of march_lp at tt (the writes), trtol 2 took 8,539 Newton iterations and the 2 ns step 9,438, against 10,451. Whole runs of the changed decks on the circuit of commit f34b640 (`signoff sim ... --samples 0`, seven to ten runs sharing the 8 cores): march_lp 0 wrong bits at all five corners, access 3.894 ns at tt, 5.572 at ss_cold, 5.008 at sf_hot, 3.066 at ff_hot and 2.988 at fs_cold, each within 10 ps of the CI run of commit 1362900, in 2,887 to 3,053 s of CPU, where the CI run of commit a2123f8 had spent 59 to 64 minutes of ngspice's analysis time on each; retention 0 wrong bits with the same access and source levels at fs_cold and sf_hot, 1,399 and 1,347 s against 1,519 and 1,471 s. Adopted. The same 2 ns step in the offset bench's ramps moved gain_lp from 1.084 to 1.029 at tt and saved no time. Not adopted. The CI run of commit a8cb1a1 then took 118.6 minutes and 747 CPU-minutes, march_lp 38 to 41 minutes of ngspice's analysis time a run; the rebuilt start-up did not slow the benches (split at tt 558 s a sample with the previous start-up and 577 s with the present one, retention at fs_cold 1346 and 1337 s). |
+| 4 | march_lp with trtol 2 instead of 1, and the step allowed to grow to 2 ns between events in march_lp and retention (the print step stays 0.5 ns) | The landing CI of commit f34b640 did not finish within 120 minutes, where that of commit 1362900, with the same benches, passed in 88 (a local run of it took 110). On the first 400 ns of march_lp at tt (the writes), trtol 2 took 8,539 Newton iterations and the 2 ns step 9,438, against 10,451. Whole runs of the changed decks on the circuit of commit f34b640 (`signoff sim ... --samples 0`, seven to ten runs sharing the 8 cores): march_lp 0 wrong bits at all five corners, access 3.894 ns at tt, 5.572 at ss_cold, 5.008 at sf_hot, 3.066 at ff_hot and 2.988 at fs_cold, each within 10 ps of the CI run of commit 1362900, in 2,887 to 3,053 s of CPU, where the CI run of commit a2123f8 had spent 59 to 64 minutes of ngspice's analysis time on each; retention 0 wrong bits with the same access and source levels at fs_cold and sf_hot, 1,399 and 1,347 s against 1,519 and 1,471 s. Adopted. The same 2 ns step in the offset bench's ramps moved gain_lp from 1.084 to 1.029 at tt and saved no time. Not adopted. The CI run of commit a8cb1a1 then took 118.6 minutes and 747 CPU-minutes, march_lp 38 to 41 minutes of ngspice's analysis time a run; the rebuilt start-up did not slow the benches (split at tt 558 s a sample with the previous start-up and 577 s with the present one, retention at fs_cold 1346 and 1337 s). |
 
 Each bench now appends ngspice's own total analysis time to cpu.txt in its run folder, and `scripts/cpu_times.py`, which `make test` runs after sign-off, sums it for each bench. That time is elapsed time: the same standby deck took 155 s in one CI run and 77 s in the next.
 
