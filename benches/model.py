@@ -344,7 +344,7 @@ def column_reads(simulator, vdd, speed):
     lines.append("xbias speed low bias vdd 0 tail_bias")
 
     # Break the solver's step across each latch decision
-    window = march.window_corners(*march.SAE_BREAK_WINDOWS_NS[speed])
+    window = march.window_corners(*march.SAE_BREAK_WINDOWS_NS[(speed, march.nearest_supply(vdd))])
     corners = [(0.0, 0)]
     for index in range(len(SPLITS_MV)):
         rise = first + index * period + 1.0

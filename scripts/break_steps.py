@@ -10,10 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from kudsa13 import march, measure  # noqa: E402
 
 
-def windows(bench):
-    """Start and end of each read's breakpoint window, in seconds."""
+def windows(bench, supply):
+    """Start and end of each read's breakpoint window at a supply, in seconds."""
     spans = []
-    corners = bench.breakpoints()[1:]
+    corners = bench.breakpoints(supply)[1:]
     start = None
     for (time, level), following in zip(corners, corners[1:] + [(None, None)]):
         if start is None:
@@ -28,13 +28,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="break_steps")
     parser.add_argument("bench", help="macro bench whose stimulus placed the breakpoints")
     parser.add_argument("waves", help="wrdata file of that run, time first")
+    parser.add_argument("--vdd", type=float, default=1.2, help="supply of that run, in V (default 1.2)")
     arguments = parser.parse_args(argv)
 
     benches = {bench.name: bench for bench in march.benches()}
     if arguments.bench not in benches:
         print(f"break_steps: no macro bench {arguments.bench}", file=sys.stderr)
         return 1
-    spans = windows(benches[arguments.bench])
+    spans = windows(benches[arguments.bench], march.nearest_supply(arguments.vdd))
     if not spans:
         print(f"break_steps: {arguments.bench} has no breakpoint windows", file=sys.stderr)
         return 1

@@ -105,7 +105,7 @@ def test_retention_standby_has_the_clock_stopped_and_the_bias_settled():
 def test_retention_starts_in_standby_and_reads_the_preset_words_first():
     bench = next(bench for bench in march.benches() if bench.name == "retention")
     stby = bench.pwl("stby")
-    assert stby[0] == (0.0, 1) and bench.high_only
+    assert stby[0] == (0.0, 1)
     wake = next(after for (time, level), (after, next_level) in zip(stby, stby[1:]) if level == 1 and next_level == 0)
     assert wake == pytest.approx(march.WAKE_NS + march.EDGE_NS)
     assert bench.edge(0) - wake >= march.BIAS_SETTLE_NS

@@ -17,15 +17,87 @@ BIAS_SETTLE_NS = 119.0
 
 # Latch decisions: solver breakpoints across each read, in ns after the
 # rising CLK edge in the macro benches and after SAE rises in the column
-# benches, by SPEED level. Each window must hold every corner's latch clock
-# edge and the 0.6 ns after it, schematic and drawn column alike. The drawn
-# column's latch clock follows SAE by about 1.0 ns (fast) and 2.3 ns
-# (low-power) at tt and some 1.6 times that at ss_cold, and the schematic's
-# by 0.22 and 0.7 ns at ff_hot.
-BREAK_WINDOWS_NS = {1: (1.0, 3.4), 0: (1.8, 6.8)}
-SAE_BREAK_WINDOWS_NS = {1: (0.15, 2.4), 0: (0.6, 4.4)}
+# benches, by SPEED level and supply. The latch clock comes later at a lower
+# supply, so each supply of the corners has a window of its own, which holds
+# the latch clock edge of both its corners, schematic and drawn column alike,
+# from WINDOW_LEAD_NS before the earliest edge to WINDOW_TAIL_NS after the
+# latest (LATCH_EDGES_NS). A run takes the window of the nearest of the three
+# supplies, so a supply outside 1.08 to 1.32 V needs windows of its own.
+SUPPLIES_V = (1.08, 1.20, 1.32)
+WINDOW_LEAD_NS = 0.15
+WINDOW_TAIL_NS = 0.7
 BREAK_PITCH_NS = 0.08
 BREAK_STEP_MV = 1
+
+# Latch clock edges at VDD/2, earliest and latest over the four columns, the
+# reads, both corners of the supply and both views, in ns after the rising
+# CLK edge, by (SPEED, supply). The earliest is the schematic's, the latest
+# the drawn column's: its wiring delays the latch clock by 0.5 to 1.9 ns. From
+# copies of idd_read (fast) and idd_lp (low-power) that save each column's
+# latch clock, run with `signoff sim` and `signoff sim --schematic` at every
+# corner on the circuit of commit a8cb1a1:
+#   fast       schematic  ss_cold 1.580-1.586  sf_hot 1.347-1.350  tt 1.064-1.068
+#                         ff_hot 0.814-0.816   fs_cold 0.843-0.845
+#              drawn      ss_cold 2.885-2.891  sf_hot 2.311-2.316  tt 1.841-1.849
+#                         ff_hot 1.328-1.331   fs_cold 1.462-1.466
+#   low-power  schematic  ss_cold 3.224-3.236  sf_hot 3.043-3.069  tt 2.366-2.388
+#                         ff_hot 1.962-1.965   fs_cold 1.819-1.833
+#              drawn      ss_cold 5.048-5.061  sf_hot 4.557-4.593  tt 3.565-3.585
+#                         ff_hot 2.824-2.826   fs_cold 2.730-2.736
+# The latch had decided (out and outb 0.8 VDD apart) 0.1 to 0.45 ns after
+# its clock edge in every one of these reads.
+LATCH_EDGES_NS = {
+    (1, 1.08): (1.347, 2.891), (1, 1.20): (1.064, 1.849), (1, 1.32): (0.814, 1.466),
+    (0, 1.08): (3.043, 5.061), (0, 1.20): (2.366, 3.585), (0, 1.32): (1.819, 2.826),
+}
+
+# The same after the start of the SAE source's edge in the column benches,
+# whose SAE passes a kit buffer first: the drawn column's from the model
+# bench's column block runs (CI run of commit a8cb1a1), the schematic's as the
+# latch clock's delay after SAE in the macro runs above plus that buffer's
+# delay in the block runs (0.09 ns at ff_hot to 0.16 ns at ss_cold):
+#   fast       schematic  ss_cold 0.81  sf_hot 0.63  tt 0.52  ff_hot 0.37  fs_cold 0.43
+#              drawn      ss_cold 1.91  sf_hot 1.45  tt 1.18  ff_hot 0.80  fs_cold 0.95
+#   low-power  schematic  ss_cold 1.32  sf_hot 1.18-1.24  tt 0.93-0.97  ff_hot 0.79  fs_cold 0.74-0.76
+#              drawn      ss_cold 2.93  sf_hot 2.59  tt 2.03  ff_hot 1.57  fs_cold 1.55
+SAE_LATCH_EDGES_NS = {
+    (1, 1.08): (0.625, 1.915), (1, 1.20): (0.514, 1.180), (1, 1.32): (0.367, 0.947),
+    (0, 1.08): (1.184, 2.932), (0, 1.20): (0.930, 2.027), (0, 1.32): (0.737, 1.568),
+}
+
+
+def edge_window(edges, lead=None, tail=None):
+    """Window from the lead before the earliest edge to the tail after the latest, on a 10 ps grid outward."""
+    lead = WINDOW_LEAD_NS if lead is None else lead
+    tail = WINDOW_TAIL_NS if tail is None else tail
+    return (math.floor((min(edges) - lead) * 100 + 1e-6) / 100, math.ceil((max(edges) + tail) * 100 - 1e-6) / 100)
+
+
+# In low-power mode the column benches keep their window from 0.6 to 4.4 ns
+# after SAE: ending it 0.7 ns after the latch clock moved two of six offset_lp
+# samples at ff_hot by 0.15 mV (doc/failures.md, sign-off over its CPU budget,
+# attempt 5), since the tail's stop and the output latch after each decision
+# leave the collectors a state that the ramp's next decision sees.
+SAE_LP_WINDOW_NS = (0.6, 4.4)
+
+BREAK_WINDOWS_NS = {key: edge_window(edges) for key, edges in LATCH_EDGES_NS.items()}
+SAE_BREAK_WINDOWS_NS = {key: edge_window(edges) if key[0] else
+                        (min(SAE_LP_WINDOW_NS[0], edge_window(edges)[0]), max(SAE_LP_WINDOW_NS[1], edge_window(edges)[1]))
+                        for key, edges in SAE_LATCH_EDGES_NS.items()}
+
+# SAE edges at VDD/2 in the macro, in ns after the rising CLK edge, fast mode,
+# from the same runs as LATCH_EDGES_NS. The split bench takes the data-line
+# split where SAE crosses VDD/2, interpolated between the solver's points, so
+# its breakpoints run SAE_EDGE_LEAD_NS either side of the SAE edges of a supply
+# at SAE_EDGE_PITCH_NS. Without them the step there was near 80 ps, SAE crossed
+# about 7 ps later and the split came out up to 2.7 mV larger (doc/failures.md).
+#   schematic  ss_cold 0.929-0.931  sf_hot 0.851-0.854  tt 0.661-0.665  ff_hot 0.536-0.537  fs_cold 0.514-0.515
+#   drawn      ss_cold 1.029-1.030  sf_hot 0.925-0.929  tt 0.729-0.735  ff_hot 0.585        fs_cold 0.571-0.573
+SAE_EDGES_NS = {1.08: (0.851, 1.030), 1.20: (0.661, 0.735), 1.32: (0.514, 0.585)}
+SAE_EDGE_LEAD_NS = 0.1
+SAE_EDGE_PITCH_NS = 0.04
+SAE_EDGE_WINDOWS_NS = {(1, supply): edge_window(edges, SAE_EDGE_LEAD_NS, SAE_EDGE_LEAD_NS)
+                       for supply, edges in SAE_EDGES_NS.items()}
 
 RETENTION_NS = 1000.0
 WAKE_NS = 200.0
@@ -33,11 +105,33 @@ WAKE_NS = 200.0
 INPUTS = ["rst_n", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["speed", "stby"]
 
 
-def window_corners(start, stop):
-    """Corners BREAK_PITCH_NS apart from start to at least stop, alternating 0 and 1 and ending on 0."""
-    intervals = math.ceil((stop - start) / BREAK_PITCH_NS - 1e-6)
+def window_corners(start, stop, pitch=BREAK_PITCH_NS):
+    """Corners pitch apart from start to at least stop, alternating 0 and 1 and ending on 0."""
+    intervals = math.ceil((stop - start) / pitch - 1e-6)
     intervals += intervals % 2
-    return [(start + step * BREAK_PITCH_NS, step % 2) for step in range(intervals + 1)]
+    return [(start + step * pitch, step % 2) for step in range(intervals + 1)]
+
+
+def nearest_supply(vdd):
+    """The supply of SUPPLIES_V whose windows a run at vdd takes."""
+    return min(SUPPLIES_V, key=lambda supply: abs(supply - vdd))
+
+
+def supply_tag(supply):
+    return f"{round(supply * 100):d}"
+
+
+def supply_delay(supply, active):
+    """Numparam expression: active within the band of vdd nearest to supply, else 1 s, past any run."""
+    index = SUPPLIES_V.index(supply)
+    low = (SUPPLIES_V[index - 1] + supply) / 2 if index > 0 else None
+    high = (supply + SUPPLIES_V[index + 1]) / 2 if index + 1 < len(SUPPLIES_V) else None
+    expression = active
+    if high is not None:
+        expression = f"(vdd < {high:.2f} ? {expression} : 1)"
+    if low is not None:
+        expression = f"(vdd < {low:.2f} ? 1 : {expression})"
+    return expression
 
 
 def break_pairs(points):
@@ -190,11 +284,11 @@ def expected(cycles, start, seed=SEED):
 
 class Bench:
     def __init__(self, name, period_ns, speed, cycles, start_q=0, stby=0, stop_clock=False, tail_ns=0.0,
-                 changes=(), window=False, standby=None, high_only=False, wake_ns=None):
+                 changes=(), window=False, standby=None, wake_ns=None, breaks="latch"):
         self.name = name
+        self.breaks = breaks
         self.wake = wake_ns
         self.standby = standby
-        self.high_only = high_only
         self.changes = changes
         self.window = window
         self.period = period_ns
@@ -312,17 +406,21 @@ class Bench:
                 level = after
         return level
 
-    def breakpoints(self):
-        """Breakpoint corners across the latch decision of every read."""
+    def breakpoints(self, supply):
+        """Breakpoint corners across every read at one supply: across the latch
+        decision, or for a bench that reads no Q, across the SAE edge."""
         points = [(0.0, 0)]
         for index, (operation, address, data) in enumerate(self.cycles):
             if operation != "R":
                 continue
-            start, stop = BREAK_WINDOWS_NS[self.speed_at(index)]
+            if self.breaks == "sae":
+                (start, stop), pitch = SAE_EDGE_WINDOWS_NS[(self.speed_at(index), supply)], SAE_EDGE_PITCH_NS
+            else:
+                (start, stop), pitch = BREAK_WINDOWS_NS[(self.speed_at(index), supply)], BREAK_PITCH_NS
             edge = self.edge(index)
             if edge + start <= points[-1][0]:
                 raise ValueError(f"{self.name}: latch windows overlap at cycle {index}")
-            points += [(edge + time, level) for time, level in window_corners(start, stop)]
+            points += [(edge + time, level) for time, level in window_corners(start, stop, pitch)]
         return points
 
     def clock(self):
@@ -352,26 +450,32 @@ class Bench:
             cell = "sg13g2_buf_4" if pin == "clk" else "sg13g2_buf_1"
             lines.append(f"xbuf_{pin} {pin} {pin}_src vdrive 0 {cell}")
 
-        # Add a dangling source whose corners are solver breakpoints. The step
-        # then stays at or under the pitch across each latch decision and is free
-        # elsewhere, without a step cap on the whole run.
-        breaks = self.breakpoints()
-        if len(breaks) > 1:
-            lines.append("* breakpoints across each read's latch decision")
+        # Add a dangling source for each supply whose corners are solver
+        # breakpoints. The step then stays at or under the pitch across each
+        # latch decision and is free elsewhere, without a step cap on the whole
+        # run. The source of the run's supply starts at zero and the others a
+        # second later, past the end of any run.
+        for supply in SUPPLIES_V:
+            breaks = self.breakpoints(supply)
+            if len(breaks) < 2:
+                continue
+            tag = supply_tag(supply)
+            lines.append(f"* breakpoints across each read's latch decision at {supply:.2f} V")
             pairs = break_pairs(breaks)
-            lines.append("vbreak latch_breaks 0 pwl(")
+            lines.append(f"vbreak{tag} latch_breaks{tag} 0 pwl(")
             for index in range(0, len(pairs), 6):
                 lines.append("+ " + " ".join(pairs[index:index + 6]))
-            lines.append("+ )")
+            lines.append(f"+ ) td={{{supply_delay(supply, '0')}}}")
 
-        # Preset only the high node of each cell in standby, so that the
-        # operating point puts the low node on the footer's raised source.
+        # Preset only the high node of each cell: the cell's own inverter sets
+        # the low node, on the footer's raised source in standby. Each preset
+        # node also lengthens ngspice's operating point of the transient (with
+        # both nodes preset it took about 50 s at tt, with one about 32 s, and
+        # the same cell levels within 1e-11 V).
         lines.append("* seeded cell contents")
         for (row, column), bit in sorted(cells.items()):
-            levels = {"q": "{vdd}" if bit else "0", "qb": "0" if bit else "{vdd}"}
-            presets = [f"v(xdut.xarray.xr{row}c{column}.{node})={level}" for node, level in levels.items()
-                       if level != "0" or not self.high_only]
-            lines.append(".ic " + " ".join(presets))
+            node = "q" if bit else "qb"
+            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.{node})={{vdd}}")
 
         # Q alone sets each output latch, since its other node is the NOR
         # of Q and the idle set input. A port is named alike in the schematic
@@ -415,17 +519,21 @@ def cell_ends():
 
 
 def column_breaks():
-    """Breakpoint sources for the column benches, one for each mode, repeating every SAE period."""
+    """Breakpoint sources for the column benches, one for each mode and supply, repeating every SAE period."""
     lines = ["* latch breakpoints of the column benches, generated by python/kudsa13/march.py; do not edit",
-             "* The deck sets fast, period and sae_first, the first SAE rise. The source",
-             "* of the other mode waits a second, past the end of any run."]
+             "* The deck sets fast, period and sae_first, the first SAE rise. The sources",
+             "* of the other mode and of the other supplies wait a second, past the end of any run."]
     for speed, name in ((1, "fast"), (0, "lp")):
-        pairs = ["0 0"] + break_pairs(window_corners(*SAE_BREAK_WINDOWS_NS[speed])) + ["{period} 0"]
-        delay = "sae_first : 1" if speed else "1 : sae_first"
-        lines.append(f"vbreak_{name} latch_breaks_{name} 0 pwl(")
-        for index in range(0, len(pairs), 6):
-            lines.append("+ " + " ".join(pairs[index:index + 6]))
-        lines.append(f"+ ) r=0 td={{fast > 0.5 ? {delay}}}")
+        for supply in SUPPLIES_V:
+            window = window_corners(*SAE_BREAK_WINDOWS_NS[(speed, supply)])
+            pairs = ["0 0"] + break_pairs(window) + ["{period} 0"]
+            active = supply_delay(supply, "sae_first")
+            delay = f"{active} : 1" if speed else f"1 : {active}"
+            tag = supply_tag(supply)
+            lines.append(f"vbreak_{name}{tag} latch_breaks_{name}{tag} 0 pwl(")
+            for index in range(0, len(pairs), 6):
+                lines.append("+ " + " ".join(pairs[index:index + 6]))
+            lines.append(f"+ ) r=0 td={{fast > 0.5 ? {delay}}}")
     return "\n".join(lines) + "\n"
 
 
@@ -447,13 +555,16 @@ def benches():
     return [
         Bench("march_fast", 10.0, 1, cycles, start_q=start),
         Bench("march_lp", 40.0, 0, cycles, start_q=start),
-        Bench("split", 10.0, 1, read_cycles(16), start_q=0),
+        # The split is taken as SAE rises, before the latch decides, and the
+        # bench reads no Q: its breakpoints hold the step short across the SAE
+        # edge instead, where the split is interpolated.
+        Bench("split", 10.0, 1, read_cycles(16), start_q=0, breaks="sae"),
         Bench("idd_read", 10.0, 1, read_cycles(10), start_q=0),
         Bench("idd_lp", 40.0, 0, read_cycles(6), start_q=0),
-        Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0, high_only=True),
+        Bench("standby", 0.0, 1, [], stby=1, stop_clock=True, tail_ns=300.0),
         Bench("mode_change", 40.0, 1, mode[0], start_q=0, changes=mode[1]),
         Bench("setup_hold", 10.0, 1, window[1], start_q=window[0], window=True),
-        Bench("retention", 10.0, 1, retention, start_q=0, standby=(idle, RETENTION_NS), high_only=True,
+        Bench("retention", 10.0, 1, retention, start_q=0, standby=(idle, RETENTION_NS),
               wake_ns=WAKE_NS),
     ]
 

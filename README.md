@@ -145,7 +145,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every reading bench carries a dangling PWL source whose corners, 80 ps apart, are solver breakpoints across each read's latch clock window at every corner (python/kudsa13/march.py), so the solver resolves each latch decision without a step cap on the whole run; they cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more; march_lp and retention let the step grow to 2 ns between events. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
+The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every bench that reads Q carries dangling PWL sources whose corners, 80 ps apart, are solver breakpoints across each read's latch decision (python/kudsa13/march.py), so the solver resolves it without a step cap on the whole run. There is one source for each supply of the corners, and the run's supply selects it. Its window runs from 0.15 ns before the earliest latch clock edge of that supply's two corners, in the schematic or the drawn column, to 0.7 ns after the latest. In low-power mode the column benches keep one window, 0.6 to 4.4 ns after SAE, at every supply. The split bench reads no Q, so it carries breakpoints 40 ps apart across the SAE edge instead, where it takes the split. Each macro bench presets only the high node of each cell, which shortens the operating point of the transient by about a third. The windows cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more; march_lp and retention let the step grow to 2 ns between events. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
 
 ## Model
 
