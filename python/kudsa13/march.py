@@ -73,11 +73,12 @@ def edge_window(edges, lead=None, tail=None):
     return (math.floor((min(edges) - lead) * 100 + 1e-6) / 100, math.ceil((max(edges) + tail) * 100 - 1e-6) / 100)
 
 
-# In low-power mode the column benches keep their window from 0.6 to 4.4 ns
-# after SAE: ending it 0.7 ns after the latch clock moved two of six offset_lp
-# samples at ff_hot by 0.15 mV (doc/failures.md, sign-off over its CPU budget,
-# attempt 5), since the tail's stop and the output latch after each decision
-# leave the collectors a state that the ramp's next decision sees.
+# In low-power mode the column benches' windows run on to 4.4 ns after SAE
+# and start at 0.6 ns, or earlier where a latch clock edge needs it: ending
+# them 0.7 ns after the latch clock moved three of six offset_lp samples at
+# ff_hot by 0.15 mV (doc/failures.md, sign-off over its CPU budget, attempt
+# 5), since the tail's stop and the output latch after each decision leave
+# the collectors a state that the ramp's next decision sees.
 SAE_LP_WINDOW_NS = (0.6, 4.4)
 
 BREAK_WINDOWS_NS = {key: edge_window(edges) for key, edges in LATCH_EDGES_NS.items()}
@@ -452,15 +453,16 @@ class Bench:
 
         # Add a dangling source for each supply whose corners are solver
         # breakpoints. The step then stays at or under the pitch across each
-        # latch decision and is free elsewhere, without a step cap on the whole
-        # run. The source of the run's supply starts at zero and the others a
-        # second later, past the end of any run.
+        # latch decision (or SAE edge) and is free elsewhere, without a step
+        # cap on the whole run. The source of the run's supply starts at zero
+        # and the others a second later, past the end of any run.
+        event = "SAE edge" if self.breaks == "sae" else "latch decision"
         for supply in SUPPLIES_V:
             breaks = self.breakpoints(supply)
             if len(breaks) < 2:
                 continue
             tag = supply_tag(supply)
-            lines.append(f"* breakpoints across each read's latch decision at {supply:.2f} V")
+            lines.append(f"* breakpoints across each read's {event} at {supply:.2f} V")
             pairs = break_pairs(breaks)
             lines.append(f"vbreak{tag} latch_breaks{tag} 0 pwl(")
             for index in range(0, len(pairs), 6):

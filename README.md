@@ -24,28 +24,28 @@ kudsa13 is a 256-bit (64 words of 4 bits) single-port synchronous 6T SRAM macro 
 
 ## Results
 
-The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit a8cb1a1 (`.ci/run` on a clean clone with an empty HOME), the sense column's from `signoff sim signoff/sense_column.toml column_sae_q` at commit 5d30c5d, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 199b559, after its start-up was rebuilt.
+The macro benches simulate the drawn sense column from its extracted netlist (Magic's, through `signoff extract`, with the schematic's selft=0 on each npn13G2; see Sense column layout), the shared tail bias from its schematic, the controller as routed by the stock OpenROAD flow with the flow's wiring capacitance (see Controller logic and flow), and the decoder, array and footer from their schematics with the estimated wire loads marked in the SPICE. The sense path was rebuilt in this version (tail enable switch, one bias for the four columns, clocked latch tail, latch clock through gates in fast mode, tails stopped at the decision), and the array got a retention footer. The low-power latch clock was then rebuilt from gates. The extracted figures come from the CI run of commit 81e8a56 (`.ci/run` on a clean clone with an empty HOME), the sense column's from the same run's column_sae_q, and the schematic figures from `signoff sim --schematic` runs of single benches at commit 5d30c5d. The tail bias's two rows come from `signoff sim` of bias_loop and bias_startup at every corner at commit 199b559, after its start-up was rebuilt.
 
 | Row | Limit | Extracted column | Schematic column | Status |
 |---|---|---|---|---|
 | march_typical and march_fast, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
-| access_fast | 2.5 ns | 3.453 ns at ss_cold (sf_hot 2.760, tt 2.194, fs_cold 1.745, ff_hot 1.581) | 1.920 ns at ss_cold (sf_hot 1.627, tt 1.281, fs_cold 1.012, ff_hot 0.972) | not met |
-| access_fast_stretch | 1.8 ns | 3.453 ns at ss_cold | 1.920 ns at ss_cold | missed (stretch) |
+| access_fast | 2.5 ns | 3.464 ns at ss_cold (sf_hot 2.764, tt 2.194, fs_cold 1.739, ff_hot 1.577) | 1.920 ns at ss_cold (sf_hot 1.627, tt 1.281, fs_cold 1.012, ff_hot 0.972) | not met |
+| access_fast_stretch | 1.8 ns | 3.464 ns at ss_cold | 1.920 ns at ss_cold | missed (stretch) |
 | march_lp, bit errors | 0 | 0 of 384 at every corner | 0 of 384 at every corner | met |
-| access_lp | 5 ns | 5.572 ns at ss_cold (sf_hot 5.008, tt 3.894, ff_hot 3.066, fs_cold 2.988) | 3.506 ns at ss_cold (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | not met |
-| split | 40 mV | 51.7 mV at ss_cold (sf_hot 66.9, tt 84.9, fs_cold 97.4, ff_hot 121.6), 3 samples a corner, every run with a value | 147.2 mV at ss_cold, 210.5 mV at sf_hot | met |
-| offset_fast, sigma | 4 mV | 2.67 mV at ff_hot (sf_hot 2.42, fs_cold 2.13, tt 2.09, ss_cold 1.74), 30 samples a corner, every run with a value, means +1.4 to +3.9 mV | 3.81 mV at fs_cold, 3.78 at ff_hot (29 runs with a value at fs_cold) | met |
-| offset_lp, sigma | 4 mV | 3.26 mV at ff_hot (fs_cold 2.80, tt 2.61, sf_hot 2.51, ss_cold 1.99), the same runs, means +1.1 to +4.1 mV | 5.66 mV at fs_cold, 3.26 at ff_hot | met on the extracted column |
-| supply_current | 0.5 mA | 0.464 mA at tt | 0.306 mA at tt | met |
+| access_lp | 5 ns | 5.586 ns at ss_cold (sf_hot 5.019, tt 3.895, ff_hot 3.063, fs_cold 2.987) | 3.506 ns at ss_cold (sf_hot 3.304, tt 2.555, ff_hot 2.095, fs_cold 1.963) | not met |
+| split | 40 mV | 49.8 mV at ss_cold (sf_hot 64.5, tt 81.3, fs_cold 94.2, ff_hot 117.3), 3 samples a corner, every run with a value, with the step held short across SAE | 147.2 mV at ss_cold, 210.5 mV at sf_hot | met |
+| offset_fast, sigma | 4 mV | 2.67 mV at ff_hot (sf_hot 2.42, tt 2.12, fs_cold 2.03, ss_cold 1.74), 30 samples a corner, every run with a value, means +1.4 to +3.9 mV | 3.81 mV at fs_cold, 3.78 at ff_hot (29 runs with a value at fs_cold) | met |
+| offset_lp, sigma | 4 mV | 3.20 mV at ff_hot (fs_cold 2.78, tt 2.61, sf_hot 2.51, ss_cold 1.99), the same runs, means +1.1 to +4.0 mV | 5.66 mV at fs_cold, 3.26 at ff_hot | met on the extracted column |
+| supply_current | 0.5 mA | 0.463 mA at tt | 0.306 mA at tt | met |
 | supply_current_lp_stretch | 0.1 mA | 0.126 mA at tt, every bit read right | 0.088 mA at tt | missed (stretch) |
 | standby_current | 1 uA | 1.175 uA at ff_hot | 1.183 uA at ff_hot | not met |
 | bias_stability | 45 deg | 55.2 deg at ff_hot (tail bias schematic) | | met |
 | bias_startup | 100 ns | 86.6 ns at fs_cold after the standby release in low-power mode (tt 80.5, sf_hot 75.9, ss_cold 67.3, ff_hot 67.3; tail bias schematic) | | met |
-| model_agreement | 15 % | 7.18 % at fs_cold (ff_hot 6.97, tt 6.67, ss_cold 6.61, sf_hot 6.06) | | met |
+| model_agreement | 15 % | 6.71 % at ss_cold (fs_cold 6.52, tt 6.41, ff_hot 6.38, sf_hot 6.03) | | met |
 | setup_hold_reads, mode_change_reads, retention_reads | 0 | 0 wrong bits at every corner named | 0 wrong bits at every corner named | met |
-| sae_to_q (sense column alone) | 0.65 ns | 1.417 ns at tt, 2.309 at ss_cold, 0.980 at ff_hot | 0.599, 0.943 and 0.437 ns | not met |
+| sae_to_q (sense column alone) | 0.65 ns | 1.426 ns at tt, 2.311 at ss_cold, 0.982 at ff_hot | 0.599, 0.943 and 0.437 ns | not met |
 
-The logic, flow and fault rows were met in the same CI run (logic 0 failures and 0 unknown outputs, flow within its slack with no violation, faults caught 3 of 3 and 1 of 1). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets both limits. The offset rows pass on the extracted column. Their sigmas fell from 3.11 and 3.98 mV at ff_hot in the CI run of commit 1362900 with the rebuilt start-up, which has one device fewer, so the fixed-seed draws of the devices that follow it are not the same; no run separates the two causes. The schematic gives 5.66 mV at fs_cold, where the low-power latch clock fires early (`lp_clock_tracking` in `signoff/pending`).
+The logic, flow and fault rows were met in the same CI run (logic 0 failures and 0 unknown outputs, flow within its slack with no violation, faults caught 3 of 3 and 1 of 1). The drawn column stays slow, because its script routes every net through one channel and the latch clock's small inverters drive its wiring, so both access rows miss on it while the schematic column meets both limits. The offset rows pass on the extracted column. Their sigmas fell from 3.11 and 3.98 mV at ff_hot in the CI run of commit 1362900 with the rebuilt start-up, which has one device fewer, so the fixed-seed draws of the devices that follow it are not the same; no run separates the two causes. The split is about 2 mV below the CI run of commit a8cb1a1 at every corner, because its bench now holds the step short across SAE, where it takes the split (doc/failures.md, split taken across a coarse step at SAE). The schematic gives 5.66 mV at fs_cold, where the low-power latch clock fires early (`lp_clock_tracking` in `signoff/pending`).
 
 ### Sense path budgets on the schematic
 
@@ -124,20 +124,20 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 
 | Bench | Circuit | Prints | Corners in sign-off | CPU of one run, this version |
 |---|---|---|---|---|
-| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 1376 to 1505 s |
-| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 2887 to 3053 s, extracted column, trtol 2 (commit f34b640 with this deck) |
-| split | macro, 16 reads of preset data, mismatch | split_mv and split_slew_mv_ns for each read | all five, 3 samples | 377 to 543 s a sample |
+| march_fast | macro, 64-cycle march at 100 MHz | bit_errors, bits_checked, access_ns, path times | all five | 1351 s (tt and ss_cold) |
+| march_lp | macro, the same march at 25 MHz | bit_errors, bits_checked, access_ns | all five | 2173 s (ss_cold and ff_hot), trtol 2 |
+| split | macro, 16 reads of preset data, mismatch | split_mv and split_slew_mv_ns for each read | all five, 3 samples | 475 s a sample (ss_cold) |
 | offset | whole sense column, ramp on the selected bit lines through the mux, mismatch | offset_fast_mv, offset_lp_mv, gain_fast, gain_lp | all five, 30 samples | 53 to 63 s a sample |
-| idd_read | macro, reads at 100 MHz | idd_ma | tt | 246 s |
-| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 238 s |
+| idd_read | macro, reads at 100 MHz | idd_ma | tt | 249 s with idd_lp, on average |
+| idd_lp | macro, reads at 25 MHz | idd_ma | tt | 249 s with idd_read, on average |
 | standby | macro, clock stopped, STBY high | istby_ua, each block's share, the footer's share and the array's source level | ff_hot | 131 s |
-| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 1347 to 1399 s, extracted column (commit f34b640 with this deck) |
-| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 348 to 366 s |
-| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 334 s |
+| retention | macro started in standby from its operating point, 16 reads of the preset words, 16 writes, 1 us of standby with the clock stopped, 16 reads | bit_errors, bits_checked, the source level at the start and after the 1 us | fs_cold, sf_hot | 1153 s (fs_cold) |
+| setup_hold | macro, eight writes and their reads with inputs valid only for 1.0 ns setup and 0.2 ns hold | bit_errors, bits_checked | ss_cold, fs_cold | 391 s (fs_cold) |
+| mode_change | macro, reads around the earliest STBY and SPEED changes, 25 MHz | bit_errors, bits_checked | sf_hot | 378 s |
 | bias_loop | shared tail bias with four tail gates, loop broken at the replica tail, both settings | phase_margin_deg | all five | under 1 s |
 | bias_startup | two copies of the shared tail bias with four column tails each, one with SPEED high and one with SPEED low through the supply ramp and the standby release, then both SPEED changes | settle_ns | all five | 7 s |
 | column_sae_q | drawn sense column and the shared bias, 40 mV on the selected bit lines, three reads | sae_q_ns, split_mv | tt, ss_cold, ff_hot | 3 to 8 s |
-| model | block runs for the model's parameters, the model's March C-, one fast-mode read of the macro | access_error_pct, model_access_ns, transistor_access_ns, each parameter | all five | 204 s at tt |
+| model | block runs for the model's parameters, the model's March C-, one fast-mode read of the macro | access_error_pct, model_access_ns, transistor_access_ns, each parameter | all five | 128 s (tt and ss_cold) |
 | cell_sigma | 64 bitcells, read current under mismatch, no row | cell_current_sigma_pct | `signoff sim --samples 4` only | 2 s |
 | logic | cocotb bench around the model and the Icarus reset test | failures, unknown_outputs | none (logic) | 3 s |
 | flow | controller through the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, violations | none (the flow's own slow and fast corners) | 55 s |
@@ -145,7 +145,7 @@ The benches are plain ngspice decks under `benches/`. Where a figure is measured
 | column_rw | one column group with the array, outside sign-off | | | |
 | array_leak | array and decoder leakage, outside sign-off | ileak_ua, idec_ua | | |
 
-The CPU times of the macro benches and the offset bench are user time from `/usr/bin/time` around one `signoff sim --schematic` of the bench at one corner, at commit 5d30c5d unless named, while 7 to 16 single-thread runs shared the 8-core machine. None was taken on an idle machine, and runs on the extracted column take somewhat longer. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every bench that reads Q carries dangling PWL sources whose corners, 80 ps apart, are solver breakpoints across each read's latch decision (python/kudsa13/march.py), so the solver resolves it without a step cap on the whole run. There is one source for each supply of the corners, and the run's supply selects it. Its window runs from 0.15 ns before the earliest latch clock edge of that supply's two corners, in the schematic or the drawn column, to 0.7 ns after the latest. In low-power mode the column benches keep one window, 0.6 to 4.4 ns after SAE, at every supply. The split bench reads no Q, so it carries breakpoints 40 ps apart across the SAE edge instead, where it takes the split. Each macro bench presets only the high node of each cell, which shortens the operating point of the transient by about a third. The windows cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more; march_lp and retention let the step grow to 2 ns between events. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
+The CPU times of the macro benches and the model bench are user time from `/usr/bin/time` around one `signoff sim` of the bench at the corners named, divided by its runs, with the decks of commit 81e8a56 on its circuit (the extracted column), while eight single-thread runs shared the 8-core machine. The offset time is from commit 5d30c5d, on the schematic column; the CI run of commit 81e8a56 spent 37 to 66 s of ngspice's analysis time on each of its samples. None was taken on an idle machine. The bias_startup time is from commit 9690008, taken while two other single-thread runs shared the 8 cores. The other benches' times are from earlier versions. Every bench that reads Q carries dangling PWL sources whose corners, 80 ps apart, are solver breakpoints across each read's latch decision (python/kudsa13/march.py), so the solver resolves it without a step cap on the whole run. There is one source for each supply of the corners, and the run's supply selects it. Its window runs from 0.15 ns before the earliest latch clock edge of that supply's two corners, in the schematic or the drawn column, to 0.7 ns after the latest. In low-power mode the column benches' windows run on to 4.4 ns after SAE, as before, from 0.6 ns (0.58 ns at 1.32 V). The split bench reads no Q, so it carries breakpoints 40 ps apart across the SAE edge instead, where it takes the split. Each macro bench presets only the high node of each cell, which shortens the operating point of the transient by about a third. With the single windows that came before, the breakpoints cost about 1.3 times the CPU of a run without them (doc/failures.md). No bench caps its step under 0.5 ns, and every sign-off bench prints at 0.5 ns or more; march_lp and retention let the step grow to 2 ns between events. Sign-off does not fit its budget of 200 CPU-minutes (`cpu_budget` in `signoff/pending`). Each bench also appends ngspice's own analysis time to cpu.txt in its run folder, and `make test` prints the sum for each bench with `scripts/cpu_times.py`; that time is elapsed, not CPU.
 
 ## Model
 
@@ -162,7 +162,7 @@ The parameters come from block runs at the corner in the model bench (benches/mo
 
 `make model` runs March C- over all 256 bits in fast mode at 100 MHz and in low-power mode at 25 MHz, prints each read's split, margin and access, and estimates read yield from offset as the share of cells whose split at SAE exceeds 3, 4 and 5 offset sigmas.
 
-The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit a8cb1a1 the model gave 2.039 ns at tt against 2.185 ns on transistors, and 3.208 against 3.436 ns at ss_cold, an error of 6.1 to 7.2 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
+The model bench then reads one word in fast mode in the transistor macro at the same corner (a read of row 12 after a read of row 0 with the inverse word) and prints the model's access beside it (row model_agreement, at most 15 %). In the CI run of commit 81e8a56 the model gave 2.044 ns at tt against 2.184 ns on transistors, and 3.210 against 3.440 ns at ss_cold, an error of 6.0 to 6.7 % over the five corners. With the tt parameters and seed 13, `make model` reads all 640 reads of each mode right, with a smallest split of 155 mV in fast mode and a read yield of 100 % at 3, 4 and 5 sigma (model). The model's split at SAE is about 1.7 times the transistor's at every corner, because its linear discharge leaves out the word line's ramp and the data line's lag behind the bit line, so its split and yield figures are optimistic. The access agrees because the latch delay barely moves with the split once it exceeds 40 mV.
 
 ## Controller logic and flow
 

@@ -2,7 +2,7 @@
 
 kudsa13 is a 256-bit single-port synchronous SRAM, 64 words of 4 bits, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 85 C. It is meant as the zero-wait scratchpad of a microcontroller. The array is 16 rows by 16 columns of 6T cells. A 4:1 column mux connects one bit-line pair of each column group to a data-line pair, and an npn13G2 emitter-coupled pair with its bases on the data lines resolves each read. You select fast sensing for 100 MHz or low-power sensing for 25 MHz with the SPEED pin, and STBY powers the sense bias down and lowers the array's leakage while it keeps its data.
 
-Every figure in this datasheet names its source: the schematic, the extracted sense column in the macro, or the model. The figures marked CI come from the CI run of commit a8cb1a1, which simulated the extracted sense column, the shared tail bias and the routed controller in the macro; other figures name their own `signoff sim` run. Figures marked as missed do not meet the specification's limit; they are listed under Results.
+Every figure in this datasheet names its source: the schematic, the extracted sense column in the macro, or the model. The figures marked CI come from the CI run of commit 81e8a56, which simulated the extracted sense column, the shared tail bias and the routed controller in the macro; other figures name their own `signoff sim` run. Figures marked as missed do not meet the specification's limit; they are listed under Results.
 
 ## Pins
 
@@ -38,11 +38,11 @@ The timing diagram is drawn from a transistor run of one fast-mode read at tt, i
 | Clock frequency, at most | 100 MHz | 25 MHz | specification |
 | Setup of every input before CLK rises | 1.0 ns | 1.0 ns | setup_hold bench, 0 bit errors at ss_cold and fs_cold |
 | Hold of every input after CLK rises | 0.2 ns | 0.2 ns | setup_hold bench; flow hold slack 0.061 ns |
-| Read access, CLK to Q, tt | 2.194 ns | 3.894 ns | extracted column, CI run of commit a8cb1a1 |
-| Read access, CLK to Q, ff_hot | 1.581 ns | 3.066 ns | extracted column, CI run of commit a8cb1a1 |
-| Read access, CLK to Q, worst corner (ss_cold) | 3.453 ns (missed, limit 2.5 ns) | 5.572 ns (missed, limit 5 ns) | extracted column, CI run of commit a8cb1a1 |
+| Read access, CLK to Q, tt | 2.194 ns | 3.895 ns | extracted column, CI run of commit 81e8a56 |
+| Read access, CLK to Q, ff_hot | 1.577 ns | 3.063 ns | extracted column, CI run of commit 81e8a56 |
+| Read access, CLK to Q, worst corner (ss_cold) | 3.464 ns (missed, limit 2.5 ns) | 5.586 ns (missed, limit 5 ns) | extracted column, CI run of commit 81e8a56 |
 | Read access, ss_cold, schematic column | 1.920 ns | 3.506 ns | schematic (`signoff sim --schematic`, commit 5d30c5d) |
-| Read access, tt | 2.039 ns | | model, 6.7 % from the transistor read (CI run of commit a8cb1a1) |
+| Read access, tt | 2.044 ns | | model, 6.4 % from the transistor read (CI run of commit 81e8a56) |
 
 Both access times are missed on the extracted column at ss_cold and sf_hot, because the drawn sense column is more than twice as slow as its schematic (see Results). Allow for the worst-corner figure until a redrawn column meets the limit.
 
@@ -60,9 +60,9 @@ RST_N clears the input latches, so the macro is idle while RST_N is low. Hold RS
 
 | Condition | Current | Limit | Source |
 |---|---|---|---|
-| Continuous reads at 100 MHz, fast mode, tt | 0.464 mA | 0.5 mA | extracted column, CI run of commit a8cb1a1 |
-| Continuous reads at 25 MHz, low-power mode, tt | 0.126 mA (stretch missed) | 0.1 mA | extracted column, CI run of commit a8cb1a1 |
-| Standby, clock stopped low, STBY high, ff_hot | 1.175 uA (missed) | 1 uA | extracted column, CI run of commit a8cb1a1 |
+| Continuous reads at 100 MHz, fast mode, tt | 0.463 mA | 0.5 mA | extracted column, CI run of commit 81e8a56 |
+| Continuous reads at 25 MHz, low-power mode, tt | 0.126 mA (stretch missed) | 0.1 mA | extracted column, CI run of commit 81e8a56 |
+| Standby, clock stopped low, STBY high, ff_hot | 1.175 uA (missed) | 1 uA | extracted column, CI run of commit 81e8a56 |
 
 The benches resolve every latch decision with solver breakpoints, and the low-power current bench reads every bit right. The shared bias draws 57 uA of the fast-mode current and 23.5 uA of the low-power current at tt (bias_startup's deck with a current probe on each copy's supply, schematic, commit 9690008), and each tail stops as soon as its latch has decided.
 
@@ -94,25 +94,25 @@ The column is drawn by scripts/layout/sense_column.py. It is routed through one 
 
 ## Results
 
-The table gives every row of the specification with its figure. The figures marked CI come from the CI run of commit a8cb1a1, with the extracted sense column, the shared tail bias and the routed controller; the others name their `signoff sim` run.
+The table gives every row of the specification with its figure. The figures marked CI come from the CI run of commit 81e8a56, with the extracted sense column, the shared tail bias and the routed controller; the others name their `signoff sim` run.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | March at tt, bit errors | 0 | 0 of 384 | extracted column, CI | met |
 | March, fast mode, every corner | 0 | 0 of 384 | extracted column, CI | met |
 | March, low-power mode, every corner | 0 | 0 of 384 | extracted column, CI | met |
-| Fast access, worst corner | 2.5 ns | 3.453 ns at ss_cold | extracted column, CI | missed |
-| Fast access, stretch | 1.8 ns | 3.453 ns at ss_cold | extracted column, CI | missed |
-| Low-power access, worst corner | 5 ns | 5.572 ns at ss_cold | extracted column, CI | missed |
+| Fast access, worst corner | 2.5 ns | 3.464 ns at ss_cold | extracted column, CI | missed |
+| Fast access, stretch | 1.8 ns | 3.464 ns at ss_cold | extracted column, CI | missed |
+| Low-power access, worst corner | 5 ns | 5.586 ns at ss_cold | extracted column, CI | missed |
 | Offset sigma, fast mode | 4 mV | 2.67 mV at ff_hot, 30 samples a corner, every run with a value | extracted column, CI | met |
-| Offset sigma, low-power mode | 4 mV | 3.26 mV at ff_hot | extracted column, CI | met |
-| Data-line split, weakest cell | 40 mV | 51.7 mV at ss_cold, 3 samples a corner | extracted column, CI | met |
-| Supply current, fast mode, tt | 0.5 mA | 0.464 mA | extracted column, CI | met |
+| Offset sigma, low-power mode | 4 mV | 3.20 mV at ff_hot | extracted column, CI | met |
+| Data-line split, weakest cell | 40 mV | 49.8 mV at ss_cold, 3 samples a corner | extracted column, CI | met |
+| Supply current, fast mode, tt | 0.5 mA | 0.463 mA | extracted column, CI | met |
 | Supply current, low-power mode, stretch | 0.1 mA | 0.126 mA | extracted column, CI | missed |
 | Standby current, ff_hot | 1 uA | 1.175 uA | extracted column, CI | missed |
 | Bias loop phase margin | 45 deg | 55.2 deg at ff_hot | schematic tail bias, `signoff sim` at commit 199b559 | met |
 | Bias settling | 100 ns | 86.6 ns at fs_cold, standby release in low-power mode | schematic tail bias, `signoff sim` at commit 199b559 | met |
-| Model against transistors, fast access | 15 % | 7.18 % at fs_cold, 6.67 % at tt | model and extracted column, CI | met |
+| Model against transistors, fast access | 15 % | 6.71 % at ss_cold, 6.41 % at tt | model and extracted column, CI | met |
 | Controller bench around the model, failures | 0 | 0 | logic, CI | met |
 | Reset test, unknown outputs | 0 | 0 | logic, CI | met |
 | Flow setup and hold slack | 0 ns | 0.000 and 0.061 ns | routed controller, CI | met |
