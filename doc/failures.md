@@ -229,7 +229,7 @@ All of sign-off took 308 to 330 CPU-minutes in the CI runs of commits a55ab02 an
 | 2 | reltol 2e-3 instead of 1e-3 | march_fast read inverted data at ff_hot and fs_cold (93 wrong bits at ff_hot). Not adopted. |
 | 3 | march_lp with trtol 7 instead of 1, on the drawn column with the data-line keeper (`signoff sim`, ngspice's own analysis time, eight runs at a time) | ss_cold 17.5 minutes against about 27 with trtol 1, 0 wrong bits, access 7.89 ns; ff_hot stopped at 922 ns with 'timestep too small' on a column select. Not adopted. |
 | 4 | march_lp with trtol 2 instead of 1, and the step allowed to grow to 2 ns between events in march_lp and retention (the print step stays 0.5 ns) | The landing CI of commit f34b640 did not finish within 120 minutes, where that of commit 1362900, with the same benches, passed in 88 (a local run of it took 110). On the first 400 ns of march_lp at tt (the writes), trtol 2 took 8,539 Newton iterations and the 2 ns step 9,438, against 10,451. Whole runs of the changed decks on the circuit of commit f34b640 (`signoff sim ... --samples 0`, seven to ten runs sharing the 8 cores): march_lp 0 wrong bits at all five corners, access 3.894 ns at tt, 5.572 at ss_cold, 5.008 at sf_hot, 3.066 at ff_hot and 2.988 at fs_cold, each within 10 ps of the CI run of commit 1362900, in 2,887 to 3,053 s of CPU, where the CI run of commit a2123f8 had spent 59 to 64 minutes of ngspice's analysis time on each; retention 0 wrong bits with the same access and source levels at fs_cold and sf_hot, 1,399 and 1,347 s against 1,519 and 1,471 s. Adopted. The same 2 ns step in the offset bench's ramps moved gain_lp from 1.084 to 1.029 at tt and saved no time. Not adopted. The CI run of commit a8cb1a1 then took 118.6 minutes and 747 CPU-minutes, march_lp 38 to 41 minutes of ngspice's analysis time a run; the rebuilt start-up did not slow the benches (split at tt 558 s a sample with the previous start-up and 577 s with the present one, retention at fs_cold 1346 and 1337 s). |
-| 5 | After the landing CI of commit 6e6b6ce, with the decks of attempt 4, also ran past 120 minutes: the latch windows of the macro benches and the fast-mode windows of the column benches set for each supply of the corners from the latch clock edges measured at every corner in both views (python/kudsa13/march.py), where one window had served every corner; the split bench with 40 ps breakpoints across SAE in place of latch windows; one preset node a cell in every macro bench | The measured edges showed that the old fast windows (CLK + 1.0 to 3.4 ns) missed the schematic's latch clock at ff_hot and fs_cold (0.81 to 0.85 ns) and ended 0.51 ns after the drawn column's at ss_cold, and the old fast column window ended 0.49 ns after it. With the new windows (`signoff sim ... --samples 0` on copies of the decks, eight runs sharing the 8 cores, circuit of commit a8cb1a1): march_lp at ff_hot 19,009 timepoints against 24,596, 0 wrong bits, access 3.0629 ns against 3.0663, and at ss_cold 0 wrong bits, access 5.5860 ns against 5.5721; march_fast at tt 10,922 against 11,835, access 2.1939 ns against 2.194, and at ss_cold 3.4636 ns against 3.4533, now that the window holds the 0.6 ns after the latch clock there; retention at fs_cold 9,666 against 11,161, 0 wrong bits, the same source levels; idd_read and idd_lp at tt 0.4634 and 0.1257 mA; mode_change at sf_hot and setup_hold at fs_cold 0 wrong bits; the model bench 6.7 % at ss_cold; offset at ff_hot, six samples, offset_fast the same to 0.1 uV, but offset_lp 0.15 mV apart in three samples when its window ended 0.7 ns after the latch clock, so the low-power column windows run on to 4.4 ns after SAE, as before. The split bench's figures moved by about 2 mV (split taken across a coarse step at SAE, above). With one preset node a cell the transient's operating point took 32 s against 51 s at tt, 33 against 47 at fs_cold and 23 against 40 at ss_cold, with every cell node within 1e-11 V; the presets cost that time in ngspice's operating point, since without them it took 12 s. Adopted. The CI run of commit 81e8a56 (clean clone, empty HOME, 8 cores, nothing else running) then took 79.3 minutes and 520 CPU-minutes, spec 72 and faults 5 minutes, with 0 wrong bits in every march, access_fast 3.464 ns and access_lp 5.586 ns at ss_cold, split 49.8 mV at ss_cold, offset sigmas 2.67 and 3.20 mV at ff_hot (offset_lp 3.26 mV before: its window now starts at 0.58 ns at 1.32 V, where the schematic's latch clock needs it), the model within 6.7 %. Retention, the last bench to start, ran its last 8 minutes alone. |
+| 5 | After the landing CI of commit 6e6b6ce, with the decks of attempt 4, also ran past 120 minutes: the latch windows of the macro benches and the fast-mode windows of the column benches set for each supply of the corners from the latch clock edges measured at every corner in both views (python/kudsa13/march.py), where one window had served every corner; the split bench with 40 ps breakpoints across SAE in place of latch windows; one preset node a cell in every macro bench | The measured edges showed that the old fast windows (CLK + 1.0 to 3.4 ns) missed the schematic's latch clock at ff_hot and fs_cold (0.81 to 0.85 ns) and ended 0.51 ns after the drawn column's at ss_cold, and the old fast column window ended 0.49 ns after it. With the new windows (`signoff sim ... --samples 0` on copies of the decks, eight runs sharing the 8 cores, circuit of commit a8cb1a1): march_lp at ff_hot 19,009 timepoints against 24,596, 0 wrong bits, access 3.0629 ns against 3.0663, and at ss_cold 0 wrong bits, access 5.5860 ns against 5.5721; march_fast at tt 10,922 against 11,835, access 2.1939 ns against 2.194, and at ss_cold 3.4636 ns against 3.4533, now that the window holds the 0.6 ns after the latch clock there; retention at fs_cold 9,666 against 11,161, 0 wrong bits, the same source levels; idd_read and idd_lp at tt 0.4634 and 0.1257 mA; mode_change at sf_hot and setup_hold at fs_cold 0 wrong bits; the model bench 6.7 % at ss_cold; offset at ff_hot, six samples, offset_fast the same to 0.1 uV, but offset_lp 0.15 mV apart in three samples when its window ended 0.7 ns after the latch clock, so the low-power column windows run on to 4.4 ns after SAE, as before. The split bench's figures moved by about 2 mV (split taken across a coarse step at SAE, below). With one preset node a cell the transient's operating point took 32 s against 51 s at tt, 33 against 47 at fs_cold and 23 against 40 at ss_cold, with every cell node within 1e-11 V; the presets cost that time in ngspice's operating point, since without them it took 12 s. Adopted. The CI run of commit 81e8a56 (clean clone, empty HOME, 8 cores, nothing else running) then took 79.3 minutes and 520 CPU-minutes, spec 72 and faults 5 minutes, with 0 wrong bits in every march, access_fast 3.464 ns and access_lp 5.586 ns at ss_cold, split 49.8 mV at ss_cold, offset sigmas 2.67 and 3.20 mV at ff_hot (offset_lp 3.26 mV before: its window now starts at 0.58 ns at 1.32 V, where the schematic's latch clock needs it), the model within 6.7 %. Retention, the last bench to start, ran its last 8 minutes alone. |
 
 Each bench now appends ngspice's own total analysis time to cpu.txt in its run folder, and `scripts/cpu_times.py`, which `make test` runs after sign-off, sums it for each bench. That time is elapsed time: the same standby deck took 155 s in one CI run and 77 s in the next.
 
