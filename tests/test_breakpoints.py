@@ -16,21 +16,15 @@ def windows(points, pitch=march.BREAK_PITCH_NS):
     return runs + ([current] if current else [])
 
 
-def window_of(bench, index, supply):
-    if bench.breaks == "sae":
-        return march.SAE_EDGE_WINDOWS_NS[(bench.speed_at(index), supply)], march.SAE_EDGE_PITCH_NS
-    return march.BREAK_WINDOWS_NS[(bench.speed_at(index), supply)], march.BREAK_PITCH_NS
-
-
 @pytest.mark.parametrize("supply", march.SUPPLIES_V)
 @pytest.mark.parametrize("bench", march.benches(), ids=lambda bench: bench.name)
 def test_every_read_and_nothing_else_gets_a_window(bench, supply):
     reads = [index for index, cycle in enumerate(bench.cycles) if cycle[0] == "R"]
-    pitch = march.SAE_EDGE_PITCH_NS if bench.breaks == "sae" else march.BREAK_PITCH_NS
+    pitch = bench.pitch()
     runs = windows(bench.breakpoints(supply), pitch)
     assert len(runs) == len(reads)
     for index, run in zip(reads, runs):
-        (start, stop), pitch = window_of(bench, index, supply)
+        start, stop = bench.break_window(index, supply)
         edge = bench.edge(index)
         assert run[0][0] == pytest.approx(edge + start)
         assert run[-1][0] >= edge + stop - 1e-9
@@ -47,8 +41,8 @@ def test_every_window_starts_after_a_rising_clock_edge_of_the_stimulus(bench, su
     rises = [(before[0] + after[0]) / 2 for before, after in zip(points, points[1:])
              if before[1] == 0 and after[1] == 1]
     reads = [index for index, cycle in enumerate(bench.cycles) if cycle[0] == "R"]
-    starts = sorted({window_of(bench, index, supply)[0][0] for index in reads})
-    pitch = march.SAE_EDGE_PITCH_NS if bench.breaks == "sae" else march.BREAK_PITCH_NS
+    starts = sorted({bench.break_window(index, supply)[0] for index in reads})
+    pitch = bench.pitch()
     for run in windows(bench.breakpoints(supply), pitch):
         assert any(run[0][0] == pytest.approx(rise + start) for rise in rises for start in starts)
 
@@ -56,7 +50,7 @@ def test_every_window_starts_after_a_rising_clock_edge_of_the_stimulus(bench, su
 @pytest.mark.parametrize("supply", march.SUPPLIES_V)
 @pytest.mark.parametrize("bench", march.benches(), ids=lambda bench: bench.name)
 def test_corners_are_evenly_pitched_and_alternate(bench, supply):
-    pitch = march.SAE_EDGE_PITCH_NS if bench.breaks == "sae" else march.BREAK_PITCH_NS
+    pitch = bench.pitch()
     for run in windows(bench.breakpoints(supply), pitch):
         for (before, old), (after, new) in zip(run, run[1:]):
             assert after - before == pytest.approx(pitch)

@@ -82,9 +82,9 @@ def edge_window(edges, lead=None, tail=None):
 SAE_LP_WINDOW_NS = (0.6, 4.4)
 
 BREAK_WINDOWS_NS = {key: edge_window(edges) for key, edges in LATCH_EDGES_NS.items()}
-SAE_BREAK_WINDOWS_NS = {key: edge_window(edges) if key[0] else
-                        (min(SAE_LP_WINDOW_NS[0], edge_window(edges)[0]), max(SAE_LP_WINDOW_NS[1], edge_window(edges)[1]))
-                        for key, edges in SAE_LATCH_EDGES_NS.items()}
+SAE_BREAK_WINDOWS_NS = {key: edge_window(edges) for key, edges in SAE_LATCH_EDGES_NS.items()}
+SAE_BREAK_WINDOWS_NS.update({key: (min(SAE_LP_WINDOW_NS[0], start), max(SAE_LP_WINDOW_NS[1], stop))
+                             for key, (start, stop) in SAE_BREAK_WINDOWS_NS.items() if key[0] == 0})
 
 # SAE edges at VDD/2 in the macro, in ns after the rising CLK edge, fast mode,
 # from the same runs as LATCH_EDGES_NS. The split bench takes the data-line
@@ -407,6 +407,15 @@ class Bench:
                 level = after
         return level
 
+    def pitch(self):
+        """Breakpoint pitch of this bench's windows, in ns."""
+        return SAE_EDGE_PITCH_NS if self.breaks == "sae" else BREAK_PITCH_NS
+
+    def break_window(self, index, supply):
+        """Breakpoint window of read index at a supply, in ns after its rising CLK edge."""
+        table = SAE_EDGE_WINDOWS_NS if self.breaks == "sae" else BREAK_WINDOWS_NS
+        return table[(self.speed_at(index), supply)]
+
     def breakpoints(self, supply):
         """Breakpoint corners across every read at one supply: across the latch
         decision, or for a bench that reads no Q, across the SAE edge."""
@@ -414,10 +423,7 @@ class Bench:
         for index, (operation, address, data) in enumerate(self.cycles):
             if operation != "R":
                 continue
-            if self.breaks == "sae":
-                (start, stop), pitch = SAE_EDGE_WINDOWS_NS[(self.speed_at(index), supply)], SAE_EDGE_PITCH_NS
-            else:
-                (start, stop), pitch = BREAK_WINDOWS_NS[(self.speed_at(index), supply)], BREAK_PITCH_NS
+            (start, stop), pitch = self.break_window(index, supply), self.pitch()
             edge = self.edge(index)
             if edge + start <= points[-1][0]:
                 raise ValueError(f"{self.name}: latch windows overlap at cycle {index}")
